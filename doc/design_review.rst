@@ -1,0 +1,151 @@
+Design review
+=============
+
+The design of voles_hv was reviewed before it was built. Each finding below names the case that
+failed, the fix that the design took, and the test or run that covers it now. A part that is not
+built yet names the test that will cover it and has a row in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A one-site tap could not end a row. With ThickGateOx and NWell stopping at the side edges, a
+       0.26 um tie in a 0.48 um cell lies less than 0.27 um from the edge, so TGO.a and NW.e1.dig
+       fail at every row end, in every cell's drc item (placed between taps) and in a routed block.
+     - blocker
+     - ThickGateOx and NWell reach 0.30 um and 0.31 um beyond all four edges of every row cell
+       (template ``well``). hv_tap_1 stays one site wide and serves as end cap and filler.
+     - signoff drc on every cell and abutment of every pair; routed waits for the block
+       (``voles:routed``).
+   * - R2
+     - ``tapcell -distance`` is a checkerboard pitch: a 60 um core with 36 got taps only at 36 um and
+       none in odd rows, so diffusion lay over 20 um from a tie (LU.b), and the kit's main deck does
+       not run the LU rules.
+     - blocker
+     - hv_tap_1 as the end cap of every row and ``tapcell -distance 18`` (template ``tap``), and an
+       own check of the worst diffusion-to-tie distance on the routed GDS.
+     - not built: block/latchup.py and tests/test_latchup.py come with the block
+       (``project:check:latchup``).
+   * - R3
+     - The aoi21 swap fault, rebuilt by ``make``, stopped at ``signoff extract``, which refuses a
+       layout that does not match its schematic, so the fault crashed instead of being caught.
+     - blocker
+     - The fault patches the committed macro and its build is ``make build/gds/hv_aoi21_1.gds``, which
+       draws the GDS alone.
+     - signoff faults: ``aoi21_swap`` is caught by lvs on hv_aoi21_1.
+   * - R4
+     - A 4.20 um row left the p strip 1.73 um, under the 2 x 1.06 um of a two-high PMOS stack at
+       drive 1, so hv_aoi21_1, hv_nor2_1 and hv_oai21_1 had to fold; folding the PMOS alone, or both
+       with B1 at 2 x 0.25 um, breaks the column plan or the 0.30 um finger minimum.
+     - major
+     - A 4.62 um row with a 2.15 um p strip. Folding, with NMOS and PMOS of a column folded alike and
+       no finger under 0.30 um, comes with hv_inv_4; until then effort.py refuses a device wider than
+       its strip.
+     - tests/test_breaks.py on every cell, tests/test_effort.py (a device too wide for its strip is
+       refused); the row-height study waits for the loop (``project:study:row_height``).
+   * - R5
+     - Ties in the trail search were broken on names over the orders of series children, so the
+       loop's reversed-chain candidate drew the same GDS; in the first review's 11-stage hv_nand2_1
+       ring, B at the output ran at 597 MHz against 510 MHz at the rail, so the order matters.
+     - major
+     - Series order is an input, recorded per cell in ``cells/library.yaml`` as ``stack``; the search
+       permutes only the gate order and the direction of each strip, and the CDL is written from the
+       ordered network.
+     - tests/test_stack_order.py checks every chain of every CDL against the recorded order, with a
+       NAND2 and an AOI21 chain given in both orders; tests/test_euler.py.
+   * - R6
+     - ``make`` wrote views in place, so rebuilt compared each file with itself and a stale committed
+       LEF passed; the loop could resize a cell after characterisation.
+     - major
+     - ``make`` writes under ``build/views/`` only; ``make views`` copies over the committed tree. The
+       loop writes only its CSV.
+     - signoff rebuilt on every view, and the fault ``stale_template``: a template change rebuilt
+       without ``make views`` is caught by rebuilt. The loop part waits for the loop.
+   * - R7
+     - The switch-level evaluator returned Z for the tie cell, whose gate nodes are held only by
+       diode-connected transistors.
+     - major
+     - A net held only by its own devices is tried at 0 and at 1 and its one self-consistent value is
+       kept; both consistent gives X.
+     - tests/test_switch.py and tests/test_agreement.py on hv_tie_1 (L_HI = 1, L_LO = 0); the
+       flip-flop's sequences wait for hv_dfrbp_1 (``project:cell:hv_dfrbp_1``).
+   * - R8
+     - 7 by 7 constraint tables with 10-step bisections need about 2,900 flip-flop transients, 15 to
+       44 min a corner, past the 60 min of CI.
+     - major
+     - 3 by 3 constraint tables, 6-step bisections seeded from the neighbouring point, and a timed run
+       recorded.
+     - not built: doc/characterisation.md and the CI time come with characterisation
+       (``voles:liberty``).
+   * - R9
+     - The toggle-rate rows bound nothing (2,419 MHz against 400 MHz), and a flip-flop fed a toggling
+       D swung rail to rail while capturing the wrong value.
+     - minor
+     - Minima near two thirds of a drive-1 cell's rate, and the flip-flop's D driven from Q_N; both
+       are in the locked specification.
+     - signoff spec rows ``*_toggle_*``, pending until the datasheet benches exist.
+   * - R10
+     - An 11-stage ring of hv_buf_2 never oscillates, and hv_xor2_1 with its other input at 0 is a
+       buffer, so the loop had no figure for them.
+     - minor
+     - A non-inverting ring closes with one hv_inv_1 whose delay is subtracted; the XOR's other input
+       is held at 1.
+     - not built: tests/test_loop.py comes with the loop (``project:fault:loop_keeps_slowest``).
+   * - R11
+     - hv_tap_1 had no stated bench, though a cell with no logic gets one in place of logic and arcs.
+     - minor
+     - A tap bench with a binding row in signoff/voles.toml.
+     - not built: comes with characterisation (``project:bench:hv_tap_1``).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each held for the plan. Only S3
+could be shown by a simulation before its part exists, and was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - case
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Setup, hold and recovery are found by bisection with no stated pass, so the bisection ends at
+       the last capture before metastability, where CLK-to-Q is far longer than its table value. A
+       path whose data arrives at the Liberty setup time shows zero slack and launches late.
+     - major
+     - A constraint passes only where Q and Q_N capture the right value within 10% of their
+       settled-data CLK-to-Q; the bisection uses that pass, with a case just past it among its tests.
+     - not built: comes with flip-flop characterisation (``project:check:constraint_slowdown``).
+   * - S2
+     - The LEF carried no antenna data, so a router saw no gate area on a pin (0.65 um2 at hv_inv_1's
+       A allows about 130 um2 of metal at a ratio of 200) and repaired nothing.
+     - major
+     - voles/lef.py writes ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output from
+       the built GDS. An hv antenna diode cell and a routed test with a deliberately long net are
+       still to come.
+     - tests/test_lef.py (hv_inv_1 against a hand calculation, every cell against its schematic's
+       W x L); signoff lef compares the gate area with the schematic. The diode cell and the repair
+       test are open (``project:cell:hv_antenna_1``, ``project:check:antenna_repair``).
+   * - S3
+     - The loop's figure, ring frequency over area, rewards widening devices up to the strip at no
+       cost in area, so a "drive 1" cell can end with nearly twice the input capacitance and energy,
+       and hv_inv_4 would be only about twice its drive. benches/ring/inv_widening.sp (11 intrinsic
+       inverters, 1 fF of wire a stage, typical corner) ran at 769 MHz at 0.50/1.06 um, 817 MHz at
+       1.5 times and 844 MHz at twice those widths, all in the same three sites.
+     - major
+     - The loop rejects a candidate whose input capacitance on any pin exceeds that of the
+       logical-effort start by a stated margin, and loads each ring stage with the cell's stated load.
+     - not built: comes with the loop (``project:check:loop_input_capacitance``).

@@ -1,0 +1,390 @@
+# drawing procedures of the voles_hv cells, run by klayout -b through each cell's macro
+
+require "yaml"
+
+module Voles
+  TEMPLATE = YAML.load_file(File.expand_path("../template/hv_row.yaml", __dir__))
+
+  def self.t(*keys)
+    keys.map(&:to_s).reduce(TEMPLATE) { |node, key| node.fetch(key) }
+  end
+
+  def self.nm(value)
+    (value * 1000).round
+  end
+
+  # one cell: rectangles in um, kept in nm
+  class Cell
+    attr_reader :name, :width, :height, :layout, :top
+
+    def initialize(name, sites)
+      @name = name
+      @sites = sites
+      @width = Voles.nm(sites * Voles.t(:site, :width))
+      @height = Voles.nm(Voles.t(:site, :height))
+      @layout = RBA::Layout.new
+      @layout.dbu = 0.001
+      @top = @layout.create_cell(name)
+      @layers = {}
+      Voles.t(:layers).each { |key, (number, datatype)| @layers[key] = @layout.layer(number, datatype) }
+    end
+
+    def box(layer, x1, y1, x2, y2)
+      left, right = [x1, x2].minmax
+      bottom, upper = [y1, y2].minmax
+      @top.shapes(@layers.fetch(layer)).insert(RBA::Box.new(left, bottom, right, upper))
+    end
+
+    def um(layer, x1, y1, x2, y2)
+      box(layer, Voles.nm(x1), Voles.nm(y1), Voles.nm(x2), Voles.nm(y2))
+    end
+
+    def text(layer, label, x, y)
+      @top.shapes(@layers.fetch(layer)).insert(RBA::Text.new(label, RBA::Trans.new(x, y)))
+    end
+
+    # outline, rails, wells and implants
+    def frame
+      nwell = Voles.nm(Voles.t(:well, :nwell_beyond))
+      tgo = Voles.nm(Voles.t(:well, :tgo_beyond))
+      edge = Voles.nm(Voles.t(:well, :edge))
+      rail = Voles.nm(Voles.t(:rails, :width)) / 2
+
+      box("prBoundary", 0, 0, @width, @height)
+      box("DigiBnd", 0, 0, @width, @height)
+      box("ThickGateOx", -tgo, -tgo, @width + tgo, @height + tgo)
+      box("NWell", -nwell, edge, @width + nwell, @height + nwell)
+      pin("VSS", 0, -rail, @width, rail)
+      pin("VDD", 0, @height - rail, @width, @height + rail)
+    end
+
+    def psd(y1, y2)
+      box("pSD", 0, Voles.nm(y1), @width, Voles.nm(y2))
+    end
+
+    def metal(x1, y1, x2, y2)
+      box("Metal1", x1, y1, x2, y2)
+    end
+
+    def pin(net, x1, y1, x2, y2)
+      box("Metal1", x1, y1, x2, y2)
+      box("Metal1_pin", x1, y1, x2, y2)
+      text("Metal1_text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+    end
+
+    # a column of contacts centred on x between y1 and y2 (contact edges), with its Metal1 cover
+    def contacts(x, y1, y2)
+      size = Voles.nm(Voles.t(:contact, :size))
+      space = Voles.nm(Voles.t(:contact, :space))
+      cap = Voles.nm(Voles.t(:contact, :metal_end))
+      count = [(y2 - y1 + space) / (size + space), 1].max
+      start = y1 + (y2 - y1 - count * size - (count - 1) * space) / 10 * 5
+      count.times do |n|
+        bottom = start + n * (size + space)
+        box("Cont", x - size / 2, bottom, x + size / 2, bottom + size)
+      end
+      metal(x - size / 2, start - cap, x + size / 2, start + count * size + (count - 1) * space + cap)
+      [start - cap, start + count * size + (count - 1) * space + cap]
+    end
+
+    def poly_contact(x, y)
+      size = Voles.nm(Voles.t(:contact, :size))
+      enclosure = Voles.nm(Voles.t(:contact, :poly_enclosure))
+      half = size / 2 + enclosure
+      box("GatPoly", x - half, y - half, x + half, y + half)
+      box("Cont", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    end
+
+    def write(path)
+      @layout.write(path)
+    end
+  end
+
+  # a generated cell: poly columns over one n strip and one p strip
+  class Row < Cell
+    Column = Struct.new(:gate, :x, :wn, :wp)
+
+    def initialize(name, sites)
+      super
+      @columns = []
+      @diffusion = {}
+      @trunks = []
+      @risers = []
+      @pads = []
+      @after = []
+      @order = []
+      @breaks = { n: [], p: [] }
+      @n_length = Voles.nm(Voles.t(:devices, :n_length))
+      @p_length = Voles.nm(Voles.t(:devices, :p_length))
+      @n_bottom = Voles.nm(Voles.t(:strips, :n_bottom))
+      @p_top = Voles.nm(Voles.t(:strips, :p_top))
+      @size = Voles.nm(Voles.t(:contact, :size))
+      @reach = @n_length / 2 + Voles.nm(Voles.t(:contact, :to_gate)) + @size / 2
+      @enclosure = Voles.nm(Voles.t(:contact, :activ_enclosure))
+      @m1_space = Voles.nm(Voles.t(:metal1, :space))
+      @level = {
+        n: Voles.nm(Voles.t(:layout, :n_trunk)),
+        p: Voles.nm(Voles.t(:layout, :p_trunk)),
+        pad: Voles.nm(Voles.t(:layout, :pad_y)),
+      }
+      @trunk_half = Voles.nm(Voles.t(:layout, :trunk_width)) / 2
+    end
+
+    # gate order and breaks, as the trail search recorded them
+    def gate_order(*gates)
+      @order = gates
+    end
+
+    def breaks(n: [], p: [])
+      @breaks = { n: n, p: p }
+    end
+
+    def column(gate, x, n: nil, p: nil)
+      @columns << Column.new(gate, Voles.nm(x), n && Voles.nm(n), p && Voles.nm(p))
+    end
+
+    # nets at each gap of a strip: a name, nil where the diffusion is shared without a contact,
+    # or [left, right] where the strip breaks
+    def diffusion(side, nets)
+      raise "#{@name}: #{side} strip has #{nets.size} gaps for #{@columns.size} columns" unless nets.size == @columns.size + 1
+      @diffusion[side] = nets
+    end
+
+    # a wire along the inner edge of a strip; pin: true makes it the net's pin
+    def trunk(net, side, from, to, pin: false)
+      @trunks << [net, side, from, to, pin]
+    end
+
+    # a wire across the middle that joins the net's n and p sides; pin: a Metal2 track that it widens to
+    def riser(net, gap, pin: nil)
+      @risers << [net, gap, pin && Voles.nm(pin)]
+    end
+
+    # the input pad of a column, reaching a Metal2 track; it widens to pad_width on the side grow names
+    # more drawing once the plan is drawn, for hand-made wiring
+    def after(&block)
+      @after << block
+    end
+
+    # a poly contact with a bare Metal1 pad at the pad level, for a gate that an inner net drives
+    def gate_contact(column, left, right)
+      x = @columns[column].x
+      y = @level[:pad]
+      half = Voles.nm(Voles.t(:via1, :size)) / 2 + Voles.nm(Voles.t(:via1, :end))
+      poly_contact(x, y)
+      metal(Voles.nm(left), y - half, Voles.nm(right), y + half)
+    end
+
+    def pad(column, track, grow: :both)
+      @pads << [column, Voles.nm(track), grow]
+    end
+
+    def draw
+      frame
+      psd(Voles.t(:well, :edge), Voles.t(:site, :height))
+      [:n, :p].each { |side| draw_strip(side) }
+      @columns.each { |column| draw_gate(column) }
+      contacts_and_straps
+      draw_trunks
+      draw_risers
+      draw_pads
+      @after.each { |block| block.call(self) }
+    end
+
+    def pad_level
+      @level[:pad]
+    end
+
+    private
+
+    def width_of(column, side)
+      side == :n ? column.wn : column.wp
+    end
+
+    def span(column, side)
+      w = width_of(column, side)
+      return nil unless w
+      side == :n ? [@n_bottom, @n_bottom + w] : [@p_top - w, @p_top]
+    end
+
+    # x of the contacts of a gap: beside the gate at the ends, centred between gates inside
+    def gap_x(gap, side = nil, end_of_break = nil)
+      left = gap > 0 ? @columns[gap - 1] : nil
+      right = gap < @columns.size ? @columns[gap] : nil
+      return right.x - @reach if left.nil? || end_of_break == :right
+      return left.x + @reach if right.nil? || end_of_break == :left
+      (left.x + right.x) / 2
+    end
+
+    def draw_strip(side)
+      nets = @diffusion.fetch(side)
+      start = 0
+      (1..@columns.size).each do |gap|
+        next unless gap == @columns.size || nets[gap].is_a?(Array)
+        draw_run(side, start, gap)
+        start = gap
+      end
+    end
+
+    # one unbroken Activ from gap first to gap last. Between devices of unequal width the narrower one
+    # fills the gap and the wider one reaches only Act.c beyond its gate, so that the step keeps Gat.d
+    # from the narrower gate.
+    def draw_run(side, first, last)
+      edge = @reach + @size / 2 + @enclosure
+      length = side == :n ? @n_length : @p_length
+      extension = Voles.nm(Voles.t(:activ, :extension))
+      (first...last).each do |index|
+        column = @columns[index]
+        bottom, upper = span(column, side) || next
+        left = column.x - edge
+        right = column.x + edge
+        if index > first
+          before = @columns[index - 1]
+          left = width_of(column, side) <= width_of(before, side) ? before.x + length / 2 : column.x - length / 2 - extension
+        end
+        if index < last - 1
+          after = @columns[index + 1]
+          right = width_of(column, side) <= width_of(after, side) ? after.x - length / 2 : column.x + length / 2 + extension
+        end
+        box("Activ", left, bottom, right, upper)
+      end
+    end
+
+    def draw_gate(column)
+      cap = Voles.nm(Voles.t(:poly, :end_cap))
+      split = Voles.nm(Voles.t(:well, :edge))
+      n = span(column, :n)
+      p = span(column, :p)
+      low = n ? n[0] - cap : split
+      high = p ? p[1] + cap : split
+      box("GatPoly", column.x - @n_length / 2, low, column.x + @n_length / 2, split) if low < split
+      box("GatPoly", column.x - @p_length / 2, split, column.x + @p_length / 2, high) if high > split
+    end
+
+    # the contact spans of a gap: within both neighbouring devices, clear of trunks that cross it
+    def contact_span(side, gap, end_of_break = nil)
+      beside = { left: [gap - 1], right: [gap] }.fetch(end_of_break, [gap - 1, gap])
+      spans = beside.select { |index| index >= 0 && index < @columns.size }.map { |index| span(@columns[index], side) }.compact
+      bottom = spans.map(&:first).max + @enclosure
+      upper = spans.map(&:last).min - @enclosure
+      net = net_at(side, gap)
+      net = net[end_of_break == :right ? 1 : 0] if net.is_a?(Array)
+      rail = Voles.nm(Voles.t(:rails, :width)) / 2 + @m1_space + Voles.nm(Voles.t(:contact, :metal_end))
+      bottom = [bottom, rail].max if side == :n && net != "VSS"
+      upper = [upper, @height - rail].min if side == :p && net != "VDD"
+      crossing = @trunks.any? { |name, trunk_side, from, to| trunk_side == side && name != net && from <= gap && gap <= to } ||
+                 @risers.any? { |name, at| at == gap && name != net }
+      if crossing && side == :n
+        upper = [upper, @level[:n] - @trunk_half - @m1_space - Voles.nm(Voles.t(:contact, :metal_end))].min
+      elsif crossing
+        bottom = [bottom, @level[:p] + @trunk_half + @m1_space + Voles.nm(Voles.t(:contact, :metal_end))].max
+      end
+      [bottom, upper]
+    end
+
+    def net_at(side, gap)
+      @diffusion.fetch(side)[gap]
+    end
+
+    def contacts_and_straps
+      @contact_metal = {}
+      @contact_x = {}
+      [:n, :p].each do |side|
+        @diffusion.fetch(side).each_with_index do |entry, gap|
+          next if entry.nil?
+          ends = entry.is_a?(Array) ? [[entry[0], :left], [entry[1], :right]] : [[entry, nil]]
+          ends.each do |net, end_of_break|
+            x = gap_x(gap, side, end_of_break)
+            bottom, upper = contact_span(side, gap, end_of_break)
+            metal_bottom, metal_top = contacts(x, bottom, upper)
+            @contact_metal[[side, gap, net]] = [metal_bottom, metal_top]
+            @contact_x[[side, gap, net]] = x
+            if net == "VSS"
+              metal(x - @size / 2, 0, x + @size / 2, metal_top)
+            elsif net == "VDD"
+              metal(x - @size / 2, metal_bottom, x + @size / 2, @height)
+            end
+          end
+        end
+      end
+    end
+
+    def draw_trunks
+      @trunks.each do |net, side, from, to, pin|
+        y = @level.fetch(side)
+        left = @contact_x.fetch([side, from, net]) { gap_x(from) } - @size / 2
+        right = @contact_x.fetch([side, to, net]) { gap_x(to) } + @size / 2
+        if pin
+          pin(net, left, y - @trunk_half, right, y + @trunk_half)
+        else
+          metal(left, y - @trunk_half, right, y + @trunk_half)
+        end
+        [from, to].each { |gap| join_to_trunk(net, side, gap, y) }
+      end
+    end
+
+    # a contact column of the trunk's own net reaches up or down to it
+    def join_to_trunk(net, side, gap, y)
+      bottom, upper = @contact_metal[[side, gap, net]] || return
+      x = @contact_x.fetch([side, gap, net])
+      if side == :n
+        metal(x - @size / 2, upper, x + @size / 2, y)
+      else
+        metal(x - @size / 2, y, x + @size / 2, bottom)
+      end
+    end
+
+    def end_of(net, side, gap)
+      return @level.fetch(side) if @trunks.any? { |name, trunk_side| name == net && trunk_side == side }
+      bottom, upper = @contact_metal.fetch([side, gap, net]) { raise "#{@name}: riser of #{net} at gap #{gap} meets neither a trunk nor a contact on the #{side} side" }
+      side == :n ? upper : bottom
+    end
+
+    def draw_risers
+      @risers.each do |net, gap, track|
+        x = gap_x(gap)
+        low = end_of(net, :n, gap)
+        high = end_of(net, :p, gap)
+        left = x - @size / 2
+        right = x + @size / 2
+        metal(left, low, right, high)
+        next unless track
+        via = Voles.nm(Voles.t(:via1, :size)) / 2 + Voles.nm(Voles.t(:via1, :enclosure))
+        pin(net, [left, track - via].min, low, [right, track + via].max, high)
+      end
+    end
+
+    def draw_pads
+      via = Voles.nm(Voles.t(:via1, :size)) / 2
+      enclosure = Voles.nm(Voles.t(:via1, :enclosure))
+      cap = Voles.nm(Voles.t(:via1, :end))
+      y = @level[:pad]
+      @pads.each do |index, track, grow|
+        column = @columns[index]
+        poly_contact(column.x, y)
+        left = [column.x - @size / 2, track - via - enclosure].min
+        right = [column.x + @size / 2, track + via + enclosure].max
+        short = [Voles.nm(Voles.t(:layout, :pad_width)) - (right - left), 0].max
+        share = { left: short, right: 0, both: short / 2 }.fetch(grow)
+        left -= share
+        right += short - share
+        pin(column.gate, left, y - via - cap, right, y + via + cap)
+      end
+    end
+  end
+
+  def self.row(name, sites)
+    cell = Row.new(name, sites)
+    yield cell
+    cell.draw
+    cell.write(ENV.fetch("VOLES_GDS", File.expand_path("../build/gds/#{name}.gds", __dir__)))
+    cell
+  end
+
+  def self.cell(name, sites)
+    cell = Cell.new(name, sites)
+    yield cell
+    cell.write(ENV.fetch("VOLES_GDS", File.expand_path("../build/gds/#{name}.gds", __dir__)))
+    cell
+  end
+end

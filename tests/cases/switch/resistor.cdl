@@ -1,0 +1,7 @@
+* resistor: an inverter with a resistor in its output, which the evaluator refuses
+.SUBCKT resistor A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_hv_nmos m=1 w=1.000u l=450.00n ng=1
+MP0 n1 A VDD VDD sg13_hv_pmos m=1 w=1.060u l=400.00n ng=1
+R0 n1 Y 1k
+.ENDS

@@ -1,0 +1,54 @@
+import pytest
+
+from voles import devices, library
+from voles.template import ROOT
+
+CELLS = library.read()
+GOOD = """.SUBCKT probe A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=500.00n l=450.00n ng=1
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.060u l=400.00n ng=1
+.ENDS
+"""
+
+
+def schematic(cell):
+    return cell.netlist if isinstance(cell, library.Hand) else ROOT / "cdl" / f"{cell.name}.cdl"
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_schematic(name):
+    assert devices.check(schematic(CELLS[name])) == []
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_extracted(name):
+    assert devices.check(ROOT / "build" / "extracted" / f"{name}.spice") == []
+
+
+def test_good():
+    assert devices.faults(GOOD, "probe") == []
+
+
+def test_extracted_units():
+    text = ".subckt probe A Y VDD VSS\nX0 Y A VSS VSS sg13_hv_nmos ad=0.17p w=0.5u l=0.45u\nX1 Y A VDD VDD sg13_hv_pmos w=1.06u l=4e-07\n.ends\n"
+    assert devices.faults(text, "probe") == []
+
+
+@pytest.mark.parametrize("change, words", [
+    (("sg13_hv_nmos", "sg13_lv_nmos"), "sg13_lv_nmos"),
+    (("sg13_hv_pmos", "nokit_pmos"), "nokit_pmos"),
+    (("l=450.00n", "l=500.00n"), "l = 0.5 um"),
+    (("l=450.00n", "l=455.00n"), "l = 0.455 um"),
+    (("l=400.00n", "l=395.00n"), "l = 0.395 um"),
+    ((" l=450.00n", ""), "no length"),
+    (("l=450.00n", "l=long"), "not a length"),
+    (("MN0 Y A VSS VSS", "MN0 Y"), "too few nodes"),
+])
+def test_fault(change, words):
+    found = devices.faults(GOOD.replace(*change), "probe")
+    assert len(found) == 1 and words in found[0]
+
+
+def test_missing_or_empty():
+    assert devices.check(ROOT / "build" / "extracted" / "no_such_cell.spice")
+    assert devices.faults("", "empty") == ["empty: no subcircuit"]

@@ -1,0 +1,93 @@
+"""Build steps of the library, as the Makefile calls them."""
+
+import argparse
+import shutil
+import sys
+
+from voles import euler, layout, lef, library, netlist, network, template, verilog
+from voles.template import ROOT
+
+VIEWS = ROOT / "build" / "views"
+GDS = ROOT / "build" / "gds"
+COMMITTED = {"cdl": "cdl", "macros": "macros", "lef": "lef", "verilog": "verilog"}
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def views(cells):
+    """CDL, macro and Verilog of every cell under build/views."""
+    for cell in cells.values():
+        if isinstance(cell, library.Hand):
+            write(VIEWS / "macros" / f"{cell.name}.rb", cell.macro.read_text())
+            write(VIEWS / "verilog" / f"{cell.name}.v", verilog.constant(cell.name, cell.outputs))
+            continue
+        built, trail, sizes = library.sized(cell)
+        write(VIEWS / "cdl" / f"{cell.name}.cdl", netlist.cdl(cell.name, built, sizes))
+        write(VIEWS / "macros" / f"{cell.name}.rb", layout.macro(layout.plan(cell.name, built, trail, sizes)))
+        write(VIEWS / "verilog" / f"{cell.name}.v", verilog.combinational(cell.name, cell.function, cell.inputs, cell.output))
+
+
+def abstracts(cells):
+    """LEF of every built cell and of the site, under build/views/lef."""
+    write(VIEWS / "lef" / f"{template.get('site', 'name')}.lef", lef.site_lef())
+    for cell in cells.values():
+        schematic = cell.netlist if isinstance(cell, library.Hand) else ROOT / "cdl" / f"{cell.name}.cdl"
+        kind = cell.kind if isinstance(cell, library.Hand) else "CORE"
+        write(VIEWS / "lef" / f"{cell.name}.lef", lef.cell_lef(GDS / f"{cell.name}.gds", schematic, cell.name, kind))
+
+
+def install():
+    """Copy the built views over the committed tree, the step before a commit."""
+    for view, folder in COMMITTED.items():
+        for built in sorted((VIEWS / view).glob("*")):
+            target = ROOT / folder / built.name
+            if not target.exists() or target.read_bytes() != built.read_bytes():
+                shutil.copyfile(built, target)
+                print(f"updated {target.relative_to(ROOT)}")
+
+
+def order(cells, names):
+    """Let the trail search choose the series orders of each named cell once, and record them."""
+    for name in names:
+        cell = cells.get(name)
+        if not isinstance(cell, library.Generated):
+            raise SystemExit(f"{name} is not a generated cell of cells/library.yaml")
+        built = network.synthesise(cell.function, cell.inputs, cell.output, cell.drive)
+        orders, trail = euler.choose(built)
+        library.record_stack(name, orders)
+        print(f"{name}: stack {orders}, gate order {' '.join(trail.gates)}, {trail.cost} breaks")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m voles.cli")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("cells", help="print the cell names")
+    commands.add_parser("views", help="write CDL, macros and Verilog under build/views")
+    commands.add_parser("lef", help="write LEF under build/views/lef from build/gds")
+    commands.add_parser("install", help="copy build/views over the committed views")
+    chosen = commands.add_parser("order", help="choose and record the stack order of cells")
+    chosen.add_argument("names", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        cells = library.read()
+        if args.command == "cells":
+            print(" ".join(cells))
+        elif args.command == "views":
+            views(cells)
+        elif args.command == "lef":
+            abstracts(cells)
+        elif args.command == "install":
+            install()
+        elif args.command == "order":
+            order(cells, args.names)
+    except (library.LibraryError, layout.LayoutError, ValueError) as error:
+        print(f"voles: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+# Voles
+
+Voles is a library of 3.3 V logic cells for IHP SG13G2, built from the kit's thick-oxide devices
+(sg13_hv_nmos at L = 0.45 um, sg13_hv_pmos at L = 0.40 um). The cells sit in rows of their own, 4.62 um
+high on a 0.48 um site (voles_hv_site), and never abut the kit's 1.2 V rows. They are meant for
+gate-driver and sensor-interface blocks that need fast logic at the driver's supply.
+
+A combinational cell is generated from a Boolean expression in `cells/library.yaml`. The expression is
+synthesised into a static CMOS stage, sized by logical effort, ordered along an Euler trail of both
+diffusion strips and laid out by a KLayout Ruby macro that calls the drawing procedures of
+`macros/voles_cell.rb`. The tie and tap cells have netlists and macros written by hand with the same
+procedures. Every number of the row is in `template/hv_row.yaml`, which Python and Ruby both read.
+
+## Running
+
+    make signoff    # sets up .venv, builds every view and runs signoff on the library
+    make test       # sets up .venv, builds what the tests read, extracts, and runs the tests
+
+`.ci/run` runs both on a fresh virtual environment with an empty HOME.
+
+The library is judged by `signoff`, a tool that the project needs and that is installed on the
+machine (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. Until every part
+is built the verdict is SIGNOFF OPEN, and `signoff/pending` lists every open item with its reason.
+
+Extraction is Magic's, through `signoff extract`, because klayout-pex is served here only for Python
+3.12 and the project runs on Python 3.11. The extracted netlists in `build/extracted/` are the ones
+that characterisation simulates.
+
+## Cells
+
+| cell | function | transistors | width (sites) |
+|---|---|---|---|
+| hv_inv_1 | Y = !A | 2 | 3 |
+| hv_nand2_1 | Y = !(A & B) | 4 | 5 |
+| hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 6 | 7 |
+| hv_tie_1 | L_HI = 1, L_LO = 0 | 4 | 5 |
+| hv_tap_1 | NWell tie to VDD, substrate tie to VSS | 0 | 1 |
+
+The cells are tapless. hv_tap_1 ends every row and is placed by `tapcell -distance 18`, which gives a
+tap every 36 um in each row, within the 20 um of rules LU.a and LU.b from any diffusion. Until a filler
+exists, hv_tap_1 also fills every gap, so taps abut taps.
+
+In hv_tie_1 the diode-connected MN0 and MP0 hold the gates of MP1 and MN1 near the rails, so both
+outputs come from drains and no gate sits on a rail.
+
+## Views
+
+| view | committed | built by `make` under |
+|---|---|---|
+| schematic | `cdl/CELL.cdl` (hand cells: `cells/CELL.cdl`) | `build/views/cdl/` |
+| layout plan | `macros/CELL.rb` | `build/views/macros/` |
+| GDS | never committed | `build/gds/` |
+| abstract | `lef/CELL.lef`, `lef/voles_hv_site.lef` | `build/views/lef/` |
+| behaviour | `verilog/CELL.v` | `build/views/verilog/` |
+
+`make` writes only under `build/`. `make views` copies the built views over the committed ones, the
+step before a commit, and signoff's rebuilt check holds each committed view equal to its rebuilt copy.
+The GDS is drawn from the committed macro with `klayout -b` and `RUBYLIB=macros`. A new series chain
+gets its order once from the trail search with `python -m voles.cli order CELL`, which records it in
+`cells/library.yaml`.
+
+The LEF gives each input pin its ANTENNAGATEAREA and each output its ANTENNADIFFAREA, measured on the
+built GDS, so that a router can find and repair antenna faults on long nets.
+
+## Row
+
+The layers and rules that shape the row are in the template with their reasons. Three points are
+worth knowing when a cell is drawn by hand.
+
+- DigiBnd (16/0) covers exactly the outline. Inside it the kit's deck applies the thick-oxide NWell
+  rules of section 8.1 of the SG13G2 Layout Rules (0.31 um and 0.24 um in place of 0.62 um).
+- ThickGateOx and NWell reach 0.30 um and 0.31 um beyond the side edges, so that a tap can end a row.
+- The tap's ties are 0.26 um wide and use the 0.05 um Activ enclosure of a contact that the same
+  section allows inside DigiBnd; with the default 0.07 um, two abutted taps would break Act.b. Logic
+  cells keep 0.07 um. The outer diffusion of a logic cell keeps 0.155 um to 0.18 um from its side
+  edge, as the template's margins state, so that it clears the tap's implants.
+
+## Tools
+
+KLayout 0.30 with its Python module, Magic and Netgen (through signoff), ngspice 45 with the kit's
+models, Icarus Verilog, Python 3.11 with PyYAML and pytest, and `signoff`. The kit is read from
+`$PDK_ROOT/ihp-sg13g2`.
