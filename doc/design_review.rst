@@ -137,7 +137,8 @@ could be shown by a simulation before its part exists, and was.
        the built GDS. An hv antenna diode cell and a routed test with a deliberately long net are
        still to come.
      - tests/test_lef.py (hv_inv_1 against a hand calculation, every cell against its schematic's
-       W x L); signoff lef compares the gate area with the schematic. The diode cell and the repair
+       W x L), and the fault ``no_antenna``, a LEF writer without gate areas, which that test
+       catches; signoff lef compares the gate area with the schematic. The diode cell and the repair
        test are open (``project:cell:hv_antenna_1``, ``project:check:antenna_repair``).
    * - S3
      - The loop's figure, ring frequency over area, rewards widening devices up to the strip at no

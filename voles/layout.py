@@ -143,7 +143,7 @@ def places(entries, net):
     return found
 
 
-def wiring(name, n, p, output):
+def wiring(name, n, p):
     """Trunks and risers: a net seen at several gaps of a strip runs along that strip's inner edge,
     and a net on both strips crosses the middle once."""
     nets = sorted({entry for entries in (n, p) for item in entries if item is not None
@@ -251,7 +251,7 @@ def plan(name, network, trail, sizes):
     left, right = margin(columns[0]), margin(columns[-1])
     content = offsets[-1] + 2 * edge()
     site = t("site", "width")
-    trunks, risers = wiring(name, n, p, network.output)
+    trunks, risers = wiring(name, n, p)
     sites = math.ceil((content + left + right) / site - EPSILON)
     for extra in range(4):
         width = round((sites + extra) * site, 3)

@@ -42,10 +42,6 @@ class Network:
     def transistors(self):
         return sum(2 * len(leaves(stage.pulldown)) for stage in self.stages)
 
-    @property
-    def nets(self):
-        return [stage.output for stage in self.stages]
-
 
 class NetworkError(ValueError):
     pass
