@@ -39,8 +39,11 @@ gds: $(VENV)/.installed
 lef: gds build/views/.made
 	$(PYTHON) -m voles.cli lef
 
+# the LEF is abstracted from the GDS, which is drawn from the committed macro, so the macros go first
 views: all
-	$(PYTHON) -m voles.cli install
+	$(PYTHON) -m voles.cli install cdl macros verilog
+	$(MAKE) lef
+	$(PYTHON) -m voles.cli install lef
 
 extract: all
 	$(SIGNOFF) extract signoff/voles.toml

@@ -150,3 +150,72 @@ could be shown by a simulation before its part exists, and was.
      - The loop rejects a candidate whose input capacitance on any pin exceeds that of the
        logical-effort start by a stated margin, and loads each ring stage with the cell's stated load.
      - not built: comes with the loop (``project:check:loop_input_capacitance``).
+
+Review of the row details
+-------------------------
+
+The tap, the side margins, the generated wiring, the LEF antenna data and the tie were reviewed
+before they were relied on, by drawing probes and running the kit's deck on them and by ngspice runs
+of hv_tie_1 at the typical, slow and fast corners. The tap passed the deck in every arrangement tried
+(rows of taps only, taps beside cells in every flip, taps at the same and at offset places in the
+rows above and below, row ends). hv_tie_1 held its outputs at the rails at every corner, with at most
+2 nA from VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With a 0.155 um P+ margin a logic cell is legal only where another cell's pSD meets its side: a
+       bare side fails pSD.c (0.155 against 0.18), and two cells with no tap fail LU.a and LU.b.
+       Contrary to the plan, the kit's main deck does run LU.b.
+     - major
+     - Every row ends in hv_tap_1, as the template and the README state; no side is bare.
+     - signoff drc, which places every cell between taps, and abutment, whose rows end in taps; the
+       routed block's row ends wait for the block (``voles:routed``).
+   * - D2
+     - P+ that starts at 2.62 with a 0.155 um margin lies 0.179 um, in the Euclidean metric, from the
+       corner of the tap's pSD opening at (0, 2.53). The kit's deck measures pSD.c by projection and
+       passes it.
+     - minor
+     - The threshold is 2.63 in the template. No cell of the first release lies near it.
+     - the template's ``margins``; signoff drc on every cell.
+   * - D3
+     - An input pad widened symmetrically to 0.32 um beside a riser at a contacted gap lies 0.175 um
+       from it (M1.b); taking the nearest track can bring the Via1's metal within 0.075 um.
+     - minor
+     - The pin search in voles/layout.py keeps every pad and riser between the strips M1.b apart and
+       chooses the track and the side of widening; hand macros state their side.
+     - signoff drc on every cell.
+   * - D4
+     - In a contacted gap between devices of unequal width (hv_aoi21_1, A2 at 1.00 um and B1 at
+       0.50 um) a second contact in the wider part fails Cnt.c, and moving the step for it fails Gat.d.
+     - minor
+     - Contacts of such a gap stay within the narrower device; the wider device's diffusion reaches
+       Act.c beyond its gate, where the step lies.
+     - signoff drc on hv_aoi21_1.
+   * - D5
+     - "Non-rail contacts keep 0.18 from the rails" was ambiguous; read for the contact, its Metal1
+       end cap comes 0.13 um from the rail.
+     - minor
+     - Metal1 keeps M1.b from the rails: a non-rail contact lies at or above 0.45 um and at or below
+       4.17 um.
+     - signoff drc on every cell.
+   * - D6
+     - With the GDS drawn from the committed macro, ``make views`` installed a new macro with a LEF
+       abstracted from the old one, and rebuilt failed until a second round.
+     - minor
+     - ``make views`` installs the CDL, macros and Verilog, draws the GDS again from them, and then
+       installs the LEF.
+     - signoff rebuilt in CI.
+   * - D7
+     - The kit's tech LEF gives Metal2 an offset of 0, so its tracks lie on the cell edges and no pin's
+       Via1 sits on one; the template assumes tracks at 0.24 + 0.48 k.
+     - minor
+     - The block flow makes its own Metal2 tracks with an offset of 0.24 um, as the template states.
+     - not built: the block's flow (``voles:routed``).

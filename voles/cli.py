@@ -39,9 +39,10 @@ def abstracts(cells):
         write(VIEWS / "lef" / f"{cell.name}.lef", lef.cell_lef(GDS / f"{cell.name}.gds", schematic, cell.name, kind))
 
 
-def install():
+def install(chosen):
     """Copy the built views over the committed tree, the step before a commit."""
-    for view, folder in COMMITTED.items():
+    for view in chosen or COMMITTED:
+        folder = COMMITTED[view]
         for built in sorted((VIEWS / view).glob("*")):
             target = ROOT / folder / built.name
             if not target.exists() or target.read_bytes() != built.read_bytes():
@@ -67,7 +68,8 @@ def main(argv=None):
     commands.add_parser("cells", help="print the cell names")
     commands.add_parser("views", help="write CDL, macros and Verilog under build/views")
     commands.add_parser("lef", help="write LEF under build/views/lef from build/gds")
-    commands.add_parser("install", help="copy build/views over the committed views")
+    copy = commands.add_parser("install", help="copy build/views over the committed views")
+    copy.add_argument("views", nargs="*", choices=sorted(COMMITTED))
     chosen = commands.add_parser("order", help="choose and record the stack order of cells")
     chosen.add_argument("names", nargs="+")
     args = parser.parse_args(argv)
@@ -80,7 +82,7 @@ def main(argv=None):
         elif args.command == "lef":
             abstracts(cells)
         elif args.command == "install":
-            install()
+            install(args.views)
         elif args.command == "order":
             order(cells, args.names)
     except (library.LibraryError, layout.LayoutError, ValueError) as error:
