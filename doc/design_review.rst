@@ -154,12 +154,13 @@ could be shown by a simulation before its part exists, and was.
 Review of the row details
 -------------------------
 
-The tap, the side margins, the generated wiring, the LEF antenna data and the tie were reviewed
-before they were relied on, by drawing probes and running the kit's deck on them and by ngspice runs
-of hv_tie_1 at the typical, slow and fast corners. The tap passed the deck in every arrangement tried
-(rows of taps only, taps beside cells in every flip, taps at the same and at offset places in the
-rows above and below, row ends). hv_tie_1 held its outputs at the rails at every corner, with at most
-2 nA from VDD.
+The tap, the side margins, the generated wiring, the LEF antenna data and the tie were put to a
+review before they were relied on. It worked from the plan and a description of these details, drew
+probes and ran the kit's KLayout deck on them, and ran ngspice on hv_tie_1 at the typical, slow and
+fast corners; it ran no LVS, extraction or signoff, and did not read the generator. The probe tap
+passed the deck in every arrangement tried (rows of taps only, taps beside cells in every flip, taps
+at the same and at offset places in the rows above and below, row ends). hv_tie_1 held its outputs at
+the rails at every corner, with at most 2 nA from VDD.
 
 .. list-table::
    :header-rows: 1

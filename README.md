@@ -8,8 +8,8 @@ gate-driver and sensor-interface blocks that need fast logic at the driver's sup
 A combinational cell is generated from a Boolean expression in `cells/library.yaml`. The expression is
 synthesised into a static CMOS stage, sized by logical effort, ordered along an Euler trail of both
 diffusion strips and laid out by a KLayout Ruby macro that calls the drawing procedures of
-`macros/voles_cell.rb`. The tie and tap cells have netlists and macros written by hand with the same
-procedures. Every number of the row is in `template/hv_row.yaml`, which Python and Ruby both read.
+`macros/voles_cell.rb`. The tie and tap cells are not generated: their netlists in `cells/` and their
+macros call the same procedures. Every number of the row is in `template/hv_row.yaml`, which Python and Ruby both read.
 
 ## Running
 
@@ -65,7 +65,7 @@ built GDS, so that a router can find and repair antenna faults on long nets.
 ## Row
 
 The layers and rules that shape the row are in the template with their reasons. Three points are
-worth knowing when a cell is drawn by hand.
+worth knowing when a cell is drawn without the generator.
 
 - DigiBnd (16/0) covers exactly the outline. Inside it the kit's deck applies the thick-oxide NWell
   rules of section 8.1 of the SG13G2 Layout Rules (0.31 um and 0.24 um in place of 0.62 um).
