@@ -180,6 +180,7 @@ module Voles
     end
 
     def draw
+      check_plan
       frame
       psd(Voles.t(:well, :edge), Voles.t(:site, :height))
       [:n, :p].each { |side| draw_strip(side) }
@@ -196,6 +197,16 @@ module Voles
     end
 
     private
+
+    # the recorded gate order and breaks must be those of the columns and strips drawn
+    def check_plan
+      gates = @columns.map(&:gate)
+      raise "#{@name}: gate order #{@order.inspect} but columns #{gates.inspect}" unless @order == gates
+      [:n, :p].each do |side|
+        split = @diffusion.fetch(side).each_index.select { |gap| @diffusion[side][gap].is_a?(Array) }
+        raise "#{@name}: #{side} breaks #{@breaks[side].inspect} but the strip breaks at #{split.inspect}" unless split == @breaks[side]
+      end
+    end
 
     def width_of(column, side)
       side == :n ? column.wn : column.wp
@@ -365,7 +376,7 @@ module Voles
         left = [column.x - @size / 2, track - via - enclosure].min
         right = [column.x + @size / 2, track + via + enclosure].max
         short = [Voles.nm(Voles.t(:layout, :pad_width)) - (right - left), 0].max
-        share = { left: short, right: 0, both: short / 2 }.fetch(grow)
+        share = { left: short, right: 0, both: short / 10 * 5 }.fetch(grow)
         left -= share
         right += short - share
         pin(column.gate, left, y - via - cap, right, y + via + cap)

@@ -58,7 +58,7 @@ def pad_span(x, track, grow):
     half_contact = t("contact", "size") / 2
     left, right = min(x - half_contact, track - half_via), max(x + half_contact, track + half_via)
     short = max(t("layout", "pad_width") - (right - left), 0)
-    share = {"left": short, "right": 0, "both": short / 2}[grow]
+    share = {"left": short, "right": 0, "both": math.floor(round(short / 0.01, 6)) * 0.005}[grow]
     return left - share, right + short - share
 
 
