@@ -40,7 +40,7 @@ lef: gds build/views/.made
 	$(PYTHON) -m voles.cli lef
 
 # the LEF is abstracted from the GDS, which is drawn from the committed macro, so the macros go first
-views: all
+views: build/views/.made
 	$(PYTHON) -m voles.cli install cdl macros verilog
 	$(MAKE) lef
 	$(PYTHON) -m voles.cli install lef
