@@ -28,13 +28,17 @@ that characterisation simulates.
 
 ## Cells
 
-| cell | function | transistors | width (sites) |
-|---|---|---|---|
-| hv_inv_1 | Y = !A | 2 | 3 |
-| hv_nand2_1 | Y = !(A & B) | 4 | 5 |
-| hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 6 | 7 |
-| hv_tie_1 | L_HI = 1, L_LO = 0 | 4 | 5 |
-| hv_tap_1 | NWell tie to VDD, substrate tie to VSS | 0 | 1 |
+| cell | function | transistors | width (sites) | area (um2) |
+|---|---|---|---|---|
+| hv_inv_1 | Y = !A | 2 | 3 | 6.65 |
+| hv_nand2_1 | Y = !(A & B) | 4 | 5 | 11.09 |
+| hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 6 | 7 | 15.52 |
+| hv_tie_1 | L_HI = 1, L_LO = 0 | 4 | 5 | 11.09 |
+| hv_tap_1 | NWell tie to VDD, substrate tie to VSS | 0 | 1 | 2.22 |
+
+The area is the outline, the SIZE of the cell's LEF (width by the 4.62 um row height), which is also the
+Liberty area. signoff's spec rows read a larger area from the bounding box of the GDS, which takes in the
+NWell and ThickGateOx drawn beyond the outline (a `tool:` row of `signoff/pending`).
 
 The cells are tapless. hv_tap_1 ends every row and is placed by `tapcell -distance 18`, which gives a
 tap every 36 um in each row, within the 20 um of rules LU.a and LU.b from any diffusion. Until a filler
@@ -52,15 +56,65 @@ outputs come from drains and no gate sits on a rail.
 | GDS | never committed | `build/gds/` |
 | abstract | `lef/CELL.lef`, `lef/voles_hv_site.lef` | `build/views/lef/` |
 | behaviour | `verilog/CELL.v` | `build/views/verilog/` |
+| timing and power | `lib/voles_hv_typ_3p30V_25C.lib`, `lib/voles_hv_slow_3p00V_125C.lib` | `build/views/lib/` |
 
 `make` writes only under `build/`. `make views` copies the built views over the committed ones, the
-step before a commit, and signoff's rebuilt check holds each committed view equal to its rebuilt copy.
+step before a commit, and signoff's rebuilt check holds each committed view equal to its rebuilt copy
+(Liberty figures within 1%). Each view is built from the committed views before it: the LEF from the
+GDS of the committed macros, the Liberty from the netlists that `signoff extract` writes from that GDS,
+and the Verilog from the committed typical Liberty.
 The GDS is drawn from the committed macro with `klayout -b` and `RUBYLIB=macros`. A new series chain
 gets its order once from the trail search with `python -m voles.cli order CELL`, which records it in
 `cells/library.yaml`.
 
 The LEF gives each input pin its ANTENNAGATEAREA and each output its ANTENNADIFFAREA, measured on the
 built GDS, so that a router can find and repair antenna faults on long nets.
+
+## Characterisation
+
+`make lib` runs `python -m voles.characterize`, one ngspice batch session for each corner, both at
+once and single-threaded, on the netlists of `build/extracted/` and the kit's model sections for that
+corner. Each session holds one instance of a cell for every input and every side state that lets the
+input switch the output, and one more instance a cell for leakage. The control script steps through
+the table points with `alterparam` and `reset`, and every figure comes back as a `voles NAME = VALUE`
+line. A measure that fails, a line that does not parse, a missing figure or an output that does not
+settle within 1% of its rail stops the run with the cell, arc and table point.
+
+| corner | process | VDD | temperature |
+|---|---|---|---|
+| typ_3p30V_25C | tt | 3.3 V | 25 C |
+| slow_3p00V_125C | ss | 3.0 V | 125 C |
+
+The tables are 7 input transitions (0.02 to 2.4 ns) by 7 loads (1 to 160 fF), with the kit's
+thresholds: delays from 50% to 50%, transitions from 20% to 80% of a linear input ramp. Each delay,
+transition and energy is the worst side state, so the timing groups carry no `when`. Internal energy
+is the energy drawn from VDD over the edge, less leakage and, on a rising output, less the load's
+C VDD^2. It can be slightly negative on a falling output at fast input edges, where the input's
+coupling returns charge to VDD, and the sum of the two edges is what signoff compares. Pin capacitance
+is the charge that the input draws over a whole edge, divided by VDD, at 75 ps and 10 fF. Leakage is
+given for every input state. The Verilog path delays are the cell_rise and cell_fall entries at
+75 ps and 10 fF of the typical Liberty, as each model's first lines state. The timed run is in
+`doc/characterisation.md`.
+
+## Datasheets
+
+The benches in `benches/datasheet/` print what the specification's rows bind at both corners:
+`delay_ps` (the slowest arc, side state and edge, 50% to 50%, with a 100 ps input ramp from 10% to 90%
+and 10 fF on the output), `energy_fj` (internal energy per output toggle, the load's charge excluded)
+and `toggle_mhz` (the highest input rate at which the output still reaches 10% and 90% of VDD, by a
+bisection of 9 steps). `make docs` writes `doc/datasheets/CELL.md` from the last signoff run and
+`doc/comparison.md`, the cells against the kit's 1.2 V cells at the same point, from the typical
+Liberty.
+
+The tap cell hv_tap_1 has no logic, so a stated bench (`benches/tap/hv_tap_1.sp`) stands in for the
+logic and arc checks. It holds the extracted tap at the full supply and reads the DC current into its
+VDD port, and it ramps the supply of a second copy from 0 V in 1 ns to take the rail capacitance from
+the charge drawn. Magic's extraction of the tap holds only the capacitance of its rails, not the well
+junctions, so the bench shows that the layout adds no conducting path between VDD and VSS and what it
+adds to the rails' capacitance. The current is bound at 0.1 pA at both corners, a fiftieth of the
+static leakage of hv_inv_1 at the slow corner with its input low (5.2 pA), so that a path through a
+tap could not hide among the leakage of the cells. The tap's wells are judged by the routed check's
+LVS, which compares every transistor's body.
 
 ## Row
 
@@ -78,5 +132,5 @@ worth knowing when a cell is drawn without the generator.
 ## Tools
 
 KLayout 0.30 with its Python module, Magic and Netgen (through signoff), ngspice 45 with the kit's
-models, Icarus Verilog, Python 3.11 with PyYAML and pytest, and `signoff`. The kit is read from
+models, Icarus Verilog, Python 3.11 with PyYAML, liberty-parser, NumPy and pytest, and `signoff`. The kit is read from
 `$PDK_ROOT/ihp-sg13g2`.
