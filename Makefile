@@ -11,9 +11,9 @@ SOURCES := cells/library.yaml template/hv_row.yaml $(wildcard voles/*.py) $(wild
 CELLS = $(shell $(PYTHON) -m voles.cli cells)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup views gds lef extract test signoff clean
+.PHONY: all setup views gds lef verilog extract lib docs test signoff clean
 
-all: build/views/.made gds lef
+all: build/views/.made gds lef verilog
 
 setup: $(VENV)/.installed
 
@@ -23,7 +23,7 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# cdl, macros and verilog of every cell, generated under build/views
+# cdl and macros of every cell, generated under build/views
 build/views/.made: $(VENV)/.installed $(SOURCES) $(wildcard macros/hv_*.rb)
 	$(PYTHON) -m voles.cli views
 	touch $@
@@ -39,19 +39,39 @@ gds: $(VENV)/.installed
 lef: gds build/views/.made
 	$(PYTHON) -m voles.cli lef
 
-# the LEF is abstracted from the GDS, which is drawn from the committed macro, so the macros go first
-views: build/views/.made
-	$(PYTHON) -m voles.cli install cdl macros verilog
-	$(MAKE) lef
-	$(PYTHON) -m voles.cli install lef
+# the models take their path delays from the committed typical Liberty, so that they never differ from it
+build/views/.verilog: $(VENV)/.installed $(SOURCES) $(wildcard lib/*.lib)
+	$(PYTHON) -m voles.cli verilog
+	touch $@
+
+verilog: build/views/.verilog
 
 extract: all
 	$(SIGNOFF) extract signoff/voles.toml
 
+# both corners at once, one ngspice session each, on the netlists that signoff extract wrote
+lib: extract
+	$(PYTHON) -m voles.characterize
+
+# each view is built from the committed ones before it: macros, then LEF, then Liberty, then Verilog
+views: build/views/.made
+	$(PYTHON) -m voles.cli install cdl macros
+	$(MAKE) lef
+	$(PYTHON) -m voles.cli install lef
+	$(MAKE) lib
+	$(PYTHON) -m voles.cli install lib
+	$(MAKE) verilog
+	$(PYTHON) -m voles.cli install verilog
+
+# the comparison reads the committed Liberty, the datasheets the last signoff run
+docs: $(VENV)/.installed
+	$(PYTHON) -m voles.comparison
+	$(PYTHON) -m voles.datasheet
+
 test: extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: lib
 	$(SIGNOFF) run signoff/voles.toml
 
 clean:

@@ -84,15 +84,19 @@ First review of the plan
      - major
      - 3 by 3 constraint tables, 6-step bisections seeded from the neighbouring point, and a timed run
        recorded.
-     - not built: doc/characterisation.md and the CI time come with characterisation
-       (``voles:liberty``).
+     - doc/characterisation.md records a timed run of both corners of the combinational cells, and
+       the CI time. The flip-flop's constraint tables are not built yet
+       (``project:check:constraint_slowdown``, ``project:cell:hv_dfrbp_1``).
    * - R9
      - The toggle-rate rows bound nothing (2,419 MHz against 400 MHz), and a flip-flop fed a toggling
        D swung rail to rail while capturing the wrong value.
      - minor
      - Minima near two thirds of a drive-1 cell's rate, and the flip-flop's D driven from Q_N; both
        are in the locked specification.
-     - signoff spec rows ``*_toggle_*``, pending until the datasheet benches exist.
+     - signoff spec rows ``*_toggle_*`` of hv_inv_1, hv_nand2_1 and hv_aoi21_1 at both corners, from
+       the benches in benches/datasheet/, with tests/test_benches.py (a separate transient swings at
+       0.97 times the bench's rate and not at 1.03 times). The flip-flop's rows wait for its bench
+       (``voles:spec:hv_dfrbp_1_toggle_*``).
    * - R10
      - An 11-stage ring of hv_buf_2 never oscillates, and hv_xor2_1 with its other input at 0 is a
        buffer, so the loop had no figure for them.
@@ -104,7 +108,9 @@ First review of the plan
      - hv_tap_1 had no stated bench, though a cell with no logic gets one in place of logic and arcs.
      - minor
      - A tap bench with a binding row in signoff/voles.toml.
-     - not built: comes with characterisation (``project:bench:hv_tap_1``).
+     - benches/tap/hv_tap_1.sp stands in for logic and arcs on the tap's ``[[cell]]`` entry, with the
+       binding row ``hv_tap_1_rail_current`` (at most 0.1 pA at both corners) in signoff/voles.toml;
+       tests/test_benches.py shows that a 1 Mohm path between the rails fails it.
 
 Second review of the plan
 -------------------------

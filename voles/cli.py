@@ -9,7 +9,7 @@ from voles.template import ROOT
 
 VIEWS = ROOT / "build" / "views"
 GDS = ROOT / "build" / "gds"
-COMMITTED = {"cdl": "cdl", "macros": "macros", "lef": "lef", "verilog": "verilog"}
+COMMITTED = {"cdl": "cdl", "macros": "macros", "lef": "lef", "verilog": "verilog", "lib": "lib"}
 
 
 def write(path, text):
@@ -18,16 +18,25 @@ def write(path, text):
 
 
 def views(cells):
-    """CDL, macro and Verilog of every cell under build/views."""
+    """CDL and macro of every cell under build/views."""
     for cell in cells.values():
         if isinstance(cell, library.Hand):
             write(VIEWS / "macros" / f"{cell.name}.rb", cell.macro.read_text())
-            write(VIEWS / "verilog" / f"{cell.name}.v", verilog.constant(cell.name, cell.outputs))
             continue
         built, trail, sizes = library.sized(cell)
         write(VIEWS / "cdl" / f"{cell.name}.cdl", netlist.cdl(cell.name, built, sizes))
         write(VIEWS / "macros" / f"{cell.name}.rb", layout.macro(layout.plan(cell.name, built, trail, sizes)))
-        write(VIEWS / "verilog" / f"{cell.name}.v", verilog.combinational(cell.name, cell.function, cell.inputs, cell.output))
+
+
+def models(cells):
+    """Verilog of every cell under build/views, its path delays from the committed typical Liberty."""
+    typical = verilog.read_liberty(verilog.TYPICAL)
+    for cell in cells.values():
+        if isinstance(cell, library.Hand):
+            text = verilog.constant(cell.name, cell.outputs)
+        else:
+            text = verilog.combinational(cell.name, cell.function, cell.inputs, cell.output, typical)
+        write(VIEWS / "verilog" / f"{cell.name}.v", text)
 
 
 def abstracts(cells):
@@ -66,7 +75,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m voles.cli")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("cells", help="print the cell names")
-    commands.add_parser("views", help="write CDL, macros and Verilog under build/views")
+    commands.add_parser("views", help="write CDL and macros under build/views")
+    commands.add_parser("verilog", help="write Verilog under build/views from the committed typical Liberty")
     commands.add_parser("lef", help="write LEF under build/views/lef from build/gds")
     copy = commands.add_parser("install", help="copy build/views over the committed views")
     copy.add_argument("views", nargs="*", choices=sorted(COMMITTED))
@@ -79,6 +89,8 @@ def main(argv=None):
             print(" ".join(cells))
         elif args.command == "views":
             views(cells)
+        elif args.command == "verilog":
+            models(cells)
         elif args.command == "lef":
             abstracts(cells)
         elif args.command == "install":

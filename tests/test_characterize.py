@@ -1,0 +1,185 @@
+import pytest
+
+from voles import characterize, expression, library, spice
+from voles.characterize import CharacterisationError
+
+CELLS = library.read()
+TYPICAL = spice.corner("typ_3p30V_25C")
+
+
+def chosen(*names):
+    return {name: CELLS[name] for name in names}
+
+
+def printed(run, figures, drop=(), extra=()):
+    lines = [f"{characterize.PREFIX} {name} = {value}" for name, value in figures.items() if name not in drop]
+    return "\n".join(["Circuit: voles_hv characterisation", *lines, *extra]) + "\n"
+
+
+def settled(run, vdd=TYPICAL.vdd):
+    """Figures that every check passes: outputs at their rails, charges of the right sign."""
+    figures = {}
+    for name in run.expected:
+        match = characterize.POINT_FIGURE.match(name)
+        if not match:
+            figures[name] = -1e-12
+            continue
+        slot, figure = run.slots[int(match[3])], match[4]
+        window = int(figure[-1])
+        edge = slot.edges()[window - 1]
+        figures[name] = {"delay": 1e-10, "slew": 1.2e-10, "supply": -1e-14,
+                         "input": -1e-14 if window == 1 else 1e-14,
+                         "end": vdd if edge == "rise" else 0.0}[figure[:-1]]
+    return figures
+
+
+def test_arcs_of_the_aoi21():
+    found = {pin: (negative, states) for pin, negative, states in characterize.arcs(CELLS["hv_aoi21_1"].function, ["A1", "A2", "B1"])}
+    assert found["A1"] == (True, [(("A2", True), ("B1", False))])
+    assert found["B1"][0] and [dict(state) for state in found["B1"][1]] == [
+        {"A1": False, "A2": False}, {"A1": False, "A2": True}, {"A1": True, "A2": False}]
+
+
+def test_arcs_in_either_input_order():
+    function = CELLS["hv_aoi21_1"].function
+    forward = {pin: sorted(map(sorted, states)) for pin, _, states in characterize.arcs(function, ["A1", "A2", "B1"])}
+    backward = {pin: sorted(map(sorted, states)) for pin, _, states in characterize.arcs(function, ["B1", "A2", "A1"])}
+    assert forward == backward
+
+
+def test_positive_arc():
+    (pin, negative, states), = characterize.arcs(expression.load("A", ["A"]), ["A"])
+    assert (pin, negative, states) == ("A", False, [()])
+
+
+def test_arc_that_is_not_unate_is_refused():
+    with pytest.raises(CharacterisationError, match="not unate"):
+        characterize.arcs(expression.load("A^B", ["A", "B"]), ["A", "B"])
+
+
+def test_input_that_never_switches_is_refused():
+    with pytest.raises(CharacterisationError, match="never changes"):
+        characterize.arcs(expression.load("A|!A&B", ["A", "B"]), ["A", "B", "C"])
+
+
+def test_windows_hold_the_ramp_and_grow_with_load():
+    for point in characterize.points():
+        ramp, first, second, end = characterize.timing(point)
+        assert second - first > ramp + characterize.SETTLE and end - second == pytest.approx(second - first)
+    assert characterize.timing((0, 6))[2] > characterize.timing((0, 0))[2]
+
+
+def test_every_slot_in_the_deck():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1", "hv_nand2_1", "hv_tie_1"))
+    assert [slot.describe() for slot in run.slots] == ["hv_inv_1 A to Y", "hv_nand2_1 A to Y with B=1", "hv_nand2_1 B to Y with A=1"]
+    assert run.text.count("\ntran ") == len(characterize.points())
+    assert len(run.expected) == len(run.slots) * len(characterize.points()) * 10 + 2 + 4 + 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="no extracted netlist"):
+        characterize.deck(TYPICAL, chosen("hv_inv_1"), extracted=tmp_path)
+
+
+def test_parse_takes_every_figure():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    figures = settled(run)
+    assert characterize.parse(run, printed(run, figures)) == figures
+
+
+def test_missing_figure_names_cell_arc_and_point():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    with pytest.raises(CharacterisationError, match=r"hv_inv_1 A to Y at slew 0.3 ns and load 0.04 pF \(slew2\): no figure"):
+        characterize.parse(run, printed(run, settled(run), drop={"p34_s0_slew2"}))
+
+
+def test_failed_measure_names_cell_arc_and_point():
+    run = characterize.deck(TYPICAL, chosen("hv_nand2_1"))
+    line = " meas tran p61_s1_delay1 trig v(s1_b) val=1.65 td=0.2n rise=1 targ v(s1_y) val=1.65 td=0.2n fall=1 failed!"
+    with pytest.raises(CharacterisationError, match=r"hv_nand2_1 B to Y with A=1 at slew 2.4 ns and load 0.005 pF \(delay1\): the measure failed"):
+        characterize.parse(run, printed(run, settled(run), extra=[line]))
+    line = "Error: measure  p00_s0_end2  find(AT) : out of interval"
+    with pytest.raises(CharacterisationError, match=r"hv_nand2_1 A to Y with B=1 .* \(end2\): the measure failed"):
+        characterize.parse(run, printed(run, settled(run), extra=[line]))
+
+
+@pytest.mark.parametrize("line, words", [
+    ("voles p00_s0_delay1 = ", "is not a number"),
+    ("voles p00_s0_delay1 = 1.2e-10ps", "is not a number"),
+    ("voles p00_s0_delay1 1.2e-10", "unparsed line"),
+    ("voles leak_l0_1 = nan-", "is not a number"),
+])
+def test_garbled_line_fails(line, words):
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    with pytest.raises(CharacterisationError, match=words):
+        characterize.parse(run, printed(run, settled(run), extra=[line]))
+
+
+def test_empty_output_fails():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    with pytest.raises(CharacterisationError, match="no figure printed"):
+        characterize.parse(run, "")
+
+
+def tabled(run, figures):
+    return characterize.tables(run, figures, characterize.leakage_of(run, figures))
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-10, 1.1e-10), (1.1e-10, 1.5e-10)])
+def test_slowest_side_state_in_either_order(first, second):
+    run = characterize.deck(TYPICAL, chosen("hv_aoi21_1"))
+    b1 = [slot for slot in run.slots if slot.pin == "B1"]
+    figures = settled(run)
+    figures[characterize.figure_name((3, 4), b1[0], "delay1")] = first
+    figures[characterize.figure_name((3, 4), b1[2], "delay1")] = second
+    figures[characterize.figure_name((3, 4), b1[1], "supply2")] = -5e-14
+    arc = tabled(run, figures)[("hv_aoi21_1", "B1")]
+    assert arc["cell_fall"][(3, 4)] == pytest.approx(0.15)
+    assert arc["cell_fall"][(3, 3)] == pytest.approx(0.1)
+    assert arc["rise_power"][(3, 4)] == pytest.approx(TYPICAL.vdd * 5e-14 * 1e12 - 0.04 * TYPICAL.vdd ** 2, rel=1e-3)
+
+
+def test_energy_takes_the_load_off_the_rising_edge_only():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    arc = tabled(run, settled(run))[("hv_inv_1", "A")]
+    charge = TYPICAL.vdd * 1e-14 * 1e12
+    assert arc["fall_power"][(2, 6)] == pytest.approx(charge, rel=1e-3)
+    assert arc["rise_power"][(2, 6)] == pytest.approx(charge - 0.16 * TYPICAL.vdd ** 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False)])
+def test_output_must_settle(share, passes):
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    figures = settled(run)
+    figures["p66_s0_end2"] = TYPICAL.vdd * (1 - share)
+    if passes:
+        tabled(run, figures)
+    else:
+        with pytest.raises(CharacterisationError, match=r"hv_inv_1 A to Y at slew 2.4 ns and load 0.16 pF \(end2\): the output ended"):
+            tabled(run, figures)
+
+
+def test_input_charge_of_the_wrong_sign_fails():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    figures = settled(run)
+    figures[characterize.figure_name(characterize.DATASHEET_POINT, run.slots[0], "input1")] = 1e-14
+    with pytest.raises(CharacterisationError, match="wrong sign"):
+        tabled(run, figures)
+
+
+def test_capacitance_is_taken_at_the_datasheet_point():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    figures = settled(run)
+    figures[characterize.figure_name(characterize.DATASHEET_POINT, run.slots[0], "input2")] = 2 * TYPICAL.vdd * 1e-15
+    arc = tabled(run, figures)[("hv_inv_1", "A")]
+    assert arc["fall_capacitance"] == pytest.approx(0.002)
+    assert arc["rise_capacitance"] == pytest.approx(1e-14 / TYPICAL.vdd * 1e12)
+
+
+def test_area_from_lef(tmp_path):
+    assert characterize.area("hv_inv_1") == pytest.approx(1.44 * 4.62)
+    (tmp_path / "hv_inv_1.lef").write_text("MACRO hv_inv_1\nEND hv_inv_1\n")
+    with pytest.raises(CharacterisationError, match="no SIZE"):
+        characterize.area("hv_inv_1", tmp_path)
+    with pytest.raises(CharacterisationError, match="no LEF"):
+        characterize.area("hv_nand2_1", tmp_path)

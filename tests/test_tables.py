@@ -1,0 +1,93 @@
+"""The characteriser's figures against transients written apart from it, at the typical corner."""
+
+import re
+
+import liberty.parser
+import pytest
+
+from voles import characterize, spice
+from voles.liberty_view import grid, plain
+from voles.template import ROOT
+
+CORNER = spice.corner("typ_3p30V_25C")
+TYPICAL = ROOT / "lib" / "voles_hv_typ_3p30V_25C.lib"
+VDD = CORNER.vdd
+
+
+def cell(name):
+    library = liberty.parser.parse_liberty(TYPICAL.read_text())
+    return library.get_group("cell", name)
+
+
+def table(name, related, kind, group="timing"):
+    pin = [pin for pin in cell(name).get_groups("pin") if pin.get("direction") == "output"][0]
+    owner = [entry for entry in pin.get_groups(group) if plain(entry.get("related_pin")) == related][0]
+    return grid(owner.get_group(kind))
+
+
+def simulate(tmp_path, cells, body):
+    deck = "\n".join(["second simulation", *spice.header(CORNER, cells), body, ".end"]) + "\n"
+    found = {}
+    for line in spice.run(deck, tmp_path, "second").splitlines():
+        match = re.match(r"^figure (\w+) = (\S+)$", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def test_delay_of_a_table_point(tmp_path):
+    slew, load = characterize.SLEWS[3], characterize.LOADS[4]
+    ramp = slew / 0.6
+    body = f"""
+x1 a b y vdd 0 hv_nand2_1
+vdd vdd 0 {VDD}
+vb b 0 {VDD}
+va a 0 pwl(0 0 1n 0 {1 + ramp}n {VDD} 12n {VDD} {12 + ramp}n 0)
+cl y 0 {load}p
+.control
+tran 1p 24n
+meas tran fall trig v(a) val={VDD / 2} rise=1 targ v(y) val={VDD / 2} fall=1
+meas tran rise trig v(a) val={VDD / 2} fall=1 targ v(y) val={VDD / 2} rise=1
+echo "figure fall = $&fall"
+echo "figure rise = $&rise"
+.endc"""
+    found = simulate(tmp_path, ["hv_nand2_1"], body)
+    rise, fall = table("hv_nand2_1", "A", "cell_rise")[3][4], table("hv_nand2_1", "A", "cell_fall")[3][4]
+    assert abs(rise - fall) / max(rise, fall) > 0.05, "the edges must differ here for a swap to show"
+    assert found["rise"] * 1e9 == pytest.approx(rise, rel=0.02)
+    assert found["fall"] * 1e9 == pytest.approx(fall, rel=0.02)
+
+
+def test_input_capacitance_from_a_ramp(tmp_path):
+    body = f"""
+x1 a y vdd 0 hv_inv_1
+vdd vdd 0 {VDD}
+va a 0 pwl(0 0 1n 0 1.125n {VDD} 20n {VDD})
+cl y 0 10f
+.control
+tran 1p 8n
+meas tran charge integ i(va) from=0.5n to=8n
+echo "figure charge = $&charge"
+.endc"""
+    found = simulate(tmp_path, ["hv_inv_1"], body)
+    pin = cell("hv_inv_1").get_group("pin", "A")
+    assert -found["charge"] / VDD * 1e12 == pytest.approx(float(pin.get("capacitance")), rel=0.05)
+
+
+def test_internal_energy_from_the_supply(tmp_path):
+    body = f"""
+x1 a y vdd 0 hv_inv_1
+vdd vdd 0 {VDD}
+va a 0 pwl(0 0 1n 0 1.125n {VDD} 6n {VDD} 6.125n 0)
+cl y 0 10f
+.control
+tran 1p 11n
+meas tran charge integ i(vdd) from=0.5n to=11n
+echo "figure charge = $&charge"
+.endc"""
+    found = simulate(tmp_path, ["hv_inv_1"], body)
+    per_toggle = (-found["charge"] * VDD - 10e-15 * VDD ** 2) / 2 * 1e12
+    row, column = characterize.DATASHEET_POINT
+    rise = table("hv_inv_1", "A", "rise_power", "internal_power")[row][column]
+    fall = table("hv_inv_1", "A", "fall_power", "internal_power")[row][column]
+    assert per_toggle == pytest.approx((rise + fall) / 2, rel=0.05)

@@ -1,0 +1,409 @@
+"""The library's typical figures set against the kit's 1.2 V cells of the same function."""
+
+import argparse
+import bisect
+import collections
+import re
+import sys
+from pathlib import Path
+
+import liberty.parser
+import sympy
+from liberty.boolean_functions import parse_boolean_function
+
+from voles import spice
+from voles.template import ROOT
+
+OURS = ROOT / "lib" / "voles_hv_typ_3p30V_25C.lib"
+OUT = ROOT / "doc" / "comparison.md"
+LEF = ROOT / "lef"
+
+# datasheet point, in seconds (20% to 80%) and farads
+SLEW = 75e-12
+LOAD = 10e-15
+
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50,
+    "input_threshold_pct_fall": 50,
+    "output_threshold_pct_rise": 50,
+    "output_threshold_pct_fall": 50,
+    "slew_lower_threshold_pct_rise": 20,
+    "slew_lower_threshold_pct_fall": 20,
+    "slew_upper_threshold_pct_rise": 80,
+    "slew_upper_threshold_pct_fall": 80,
+    "slew_derate_from_library": 1,
+}
+
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+Pair = collections.namedtuple("Pair", "ours kit timed")
+
+# hv_tie_1 drives both outputs, so it is set against the kit's two tie cells together, by area only
+PAIRS = (
+    Pair("hv_inv_1", ("sg13g2_inv_1",), True),
+    Pair("hv_nand2_1", ("sg13g2_nand2_1",), True),
+    Pair("hv_aoi21_1", ("sg13g2_a21oi_1",), True),
+    Pair("hv_tie_1", ("sg13g2_tiehi", "sg13g2_tielo"), False),
+    Pair("hv_tap_1", (), False),
+)
+
+NO_TAP = "the kit's Liberty has no tap cell"
+
+Row = collections.namedtuple("Row", "ours kit area delay capacitance energy")
+
+
+class ComparisonError(RuntimeError):
+    pass
+
+
+def kit_liberty():
+    return spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def kit_lef():
+    return spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
+def plain(value):
+    return str(value).strip().strip('"').strip()
+
+
+def number(value, where):
+    try:
+        return float(plain(value))
+    except ValueError:
+        raise ComparisonError(f"{where}: {value!r} is not a number") from None
+
+
+def numbers(strings, where):
+    """The floats of a Liberty array attribute, one list per quoted string."""
+    if not isinstance(strings, list) or not strings:
+        raise ComparisonError(f"{where}: no values")
+    rows = []
+    for text in strings:
+        rows.append([number(item, where) for item in plain(text).replace("\\", " ").split(",")])
+    return rows
+
+
+def scale(text, symbol, where):
+    """Seconds, volts or watts in one unit of a Liberty unit attribute such as 1ns or 100mV."""
+    match = re.fullmatch(rf"(\d+(?:\.\d*)?)\s*([munpf]?){symbol}", plain(text))
+    if not match or float(match[1]) <= 0:
+        raise ComparisonError(f"{where}: unit {plain(text)!r} is not one the comparison knows")
+    return float(match[1]) * PREFIXES[match[2]]
+
+
+class Library:
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise ComparisonError(f"{self.path}: no such Liberty file")
+        try:
+            self.group = liberty.parser.parse_liberty(self.path.read_text())
+        except liberty.parser.LibertyParserError as error:
+            raise ComparisonError(f"{self.path}: not readable as Liberty ({error})") from None
+        if self.group.group_name != "library" or not self.group.args:
+            raise ComparisonError(f"{self.path}: the top group is not a named library")
+
+        self.name = plain(self.group.args[0])
+        self.cells = {plain(cell.args[0]): cell for cell in self.group.get_groups("cell") if cell.args}
+        self.templates = {}
+        for kind in ("lu_table_template", "power_lut_template"):
+            for template in self.group.get_groups(kind):
+                self.templates[plain(template.args[0])] = template
+
+        self.time = scale(self.attribute("time_unit"), "s", f"{self.path}: time_unit")
+        self.voltage = scale(self.attribute("voltage_unit"), "V", f"{self.path}: voltage_unit")
+        self.leakage = scale(self.attribute("leakage_power_unit"), "W", f"{self.path}: leakage_power_unit")
+        self.capacitance = self.load_unit()
+        self.energy = self.capacitance * self.voltage**2
+
+    def attribute(self, name):
+        found = self.group.get_attributes(name)
+        if len(found) != 1:
+            raise ComparisonError(f"{self.path}: {'no' if not found else 'more than one'} {name}")
+        return found[0]
+
+    def load_unit(self):
+        value = self.attribute("capacitive_load_unit")
+        where = f"{self.path}: capacitive_load_unit"
+        if not isinstance(value, list) or len(value) != 2:
+            raise ComparisonError(f"{where}: {value!r} is not (number, unit)")
+        units = {"pf": 1e-12, "ff": 1e-15}
+        unit = plain(value[1]).lower()
+        if unit not in units:
+            raise ComparisonError(f"{where}: unit {plain(value[1])!r} is not one the comparison knows")
+        amount = number(value[0], where)
+        if amount <= 0:
+            raise ComparisonError(f"{where}: {amount} is not a positive amount")
+        return amount * units[unit]
+
+    def check_thresholds(self):
+        """The delay and slew thresholds that give the datasheet point its meaning."""
+        for name, expected in THRESHOLDS.items():
+            value = number(self.attribute(name), f"{self.path}: {name}")
+            if value != expected:
+                raise ComparisonError(
+                    f"{self.path}: {name} is {value:g}, where the comparison needs {expected:g} in both libraries")
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise ComparisonError(f"{self.path}: no cell {name}")
+        return self.cells[name]
+
+
+def pins(library, cell_name, direction):
+    found = []
+    for pin in library.cell(cell_name).get_groups("pin"):
+        if "direction" not in pin:
+            raise ComparisonError(f"{library.path}: {cell_name}, pin {plain(pin.args[0])} has no direction")
+        if plain(pin["direction"]) == direction:
+            found.append(pin)
+    return found
+
+
+def axis(strings, where):
+    rows = numbers(strings, where)
+    if len(rows) != 1:
+        raise ComparisonError(f"{where}: an index is one quoted list")
+    index = rows[0]
+    if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise ComparisonError(f"{where}: index {index} is not increasing over at least two points")
+    return index
+
+
+def segment(index, value, where):
+    if not index[0] <= value <= index[-1]:
+        raise ComparisonError(f"{where}: {value:g} lies outside the index {index[0]:g} to {index[-1]:g}")
+    return min(bisect.bisect_right(index, value), len(index) - 1) - 1
+
+
+def bilinear(first, second, values, x, y, where):
+    i, j = segment(first, x, where), segment(second, y, where)
+    t = (x - first[i]) / (first[i + 1] - first[i])
+    u = (y - second[j]) / (second[j + 1] - second[j])
+    return ((1 - t) * (1 - u) * values[i][j] + (1 - t) * u * values[i][j + 1]
+            + t * (1 - u) * values[i + 1][j] + t * u * values[i + 1][j + 1])
+
+
+def interpolate(library, group, name, where):
+    """The table `name` of a timing or internal_power group at the datasheet point, in the library's units."""
+    where = f"{where}, {name}"
+    found = group.get_groups(name)
+    if len(found) != 1:
+        raise ComparisonError(f"{where}: {'no' if not found else 'more than one'} table")
+    table = found[0]
+    template_name = plain(table.args[0]) if table.args else ""
+    template = library.templates.get(template_name)
+    if template is None:
+        raise ComparisonError(f"{where}: no template {template_name!r} in {library.path}")
+
+    variables = [plain(template.get(key, "")) for key in ("variable_1", "variable_2")]
+    if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
+        swapped = False
+    elif variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
+        swapped = True
+    else:
+        raise ComparisonError(f"{where}: template {template_name} is over {variables}, not slew and load")
+
+    indices = []
+    for key in ("index_1", "index_2"):
+        source = table if key in table else template
+        if key not in source:
+            raise ComparisonError(f"{where}: neither the table nor template {template_name} gives {key}")
+        indices.append(axis(source[key], f"{where} {key}"))
+
+    if "values" not in table:
+        raise ComparisonError(f"{where}: no values")
+    values = numbers(table["values"], where)
+    if len(values) != len(indices[0]) or any(len(row) != len(indices[1]) for row in values):
+        raise ComparisonError(f"{where}: values are not {len(indices[0])} by {len(indices[1])}")
+
+    # round away the last bits of the unit conversion, so that a point on an index end stays inside
+    slew, load = round(SLEW / library.time, 12), round(LOAD / library.capacitance, 12)
+    point = (load, slew) if swapped else (slew, load)
+    return bilinear(indices[0], indices[1], values, *point, where)
+
+
+def arcs(library, cell_name, kind):
+    for pin in pins(library, cell_name, "output"):
+        for group in pin.get_groups(kind):
+            related = plain(group.get("related_pin", "?"))
+            yield group, f"{library.path}: {cell_name}, {kind} from {related} to {plain(pin.args[0])}"
+
+
+def worst_delay(library, cell_name):
+    """The greatest cell_rise or cell_fall over every arc, in seconds."""
+    delays = []
+    for group, where in arcs(library, cell_name, "timing"):
+        delays += [interpolate(library, group, name, where) for name in ("cell_rise", "cell_fall")]
+    if not delays:
+        raise ComparisonError(f"{library.path}: {cell_name} has no timing arc")
+    return max(delays) * library.time
+
+
+def input_capacitance(library, cell_name):
+    """The greatest capacitance over the input pins, in farads."""
+    values = []
+    for pin in pins(library, cell_name, "input"):
+        where = f"{library.path}: {cell_name}, pin {plain(pin.args[0])}"
+        if "capacitance" not in pin:
+            raise ComparisonError(f"{where}: no capacitance")
+        values.append(number(pin["capacitance"], where))
+    if not values:
+        raise ComparisonError(f"{library.path}: {cell_name} has no input pin")
+    return max(values) * library.capacitance
+
+
+def energy(library, cell_name):
+    """The greatest mean of rise_power and fall_power over the internal_power groups, in joules."""
+    values = []
+    for group, where in arcs(library, cell_name, "internal_power"):
+        rise = interpolate(library, group, "rise_power", where)
+        fall = interpolate(library, group, "fall_power", where)
+        values.append((rise + fall) / 2)
+    if not values:
+        raise ComparisonError(f"{library.path}: {cell_name} has no internal_power group")
+    return max(values) * library.energy
+
+
+def functions(library, cell_names):
+    found = {}
+    for cell_name in cell_names:
+        for pin in pins(library, cell_name, "output"):
+            text = pin.get("function")
+            if text is None:
+                raise ComparisonError(f"{library.path}: {cell_name}, pin {plain(pin.args[0])} has no function")
+            try:
+                found[plain(pin.args[0])] = parse_boolean_function(plain(text))
+            except Exception as error:
+                raise ComparisonError(f"{library.path}: {cell_name}, function {plain(text)!r} ({error})") from None
+    return found
+
+
+def check_functions(ours, kit, pair):
+    mine, theirs = functions(ours, [pair.ours]), functions(kit, pair.kit)
+    same = set(mine) == set(theirs) and not any(sympy.satisfiable(sympy.Xor(mine[pin], theirs[pin])) for pin in mine)
+    if not same:
+        raise ComparisonError(f"{pair.ours} in {ours.path} and {' and '.join(pair.kit)} in {kit.path} differ in function")
+
+
+def lef_areas(path):
+    """{macro: SIZE width times height in um2} of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ComparisonError(f"{path}: no such LEF file")
+    areas = {}
+    for name, body in re.findall(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", path.read_text(), re.M | re.S):
+        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
+        if size:
+            where = f"{path}: {name} SIZE"
+            areas[name] = number(size[1], where) * number(size[2], where)
+    return areas
+
+
+def lef_area(path, cell_name):
+    areas = lef_areas(path)
+    if cell_name not in areas:
+        raise ComparisonError(f"{path}: no MACRO {cell_name} with a SIZE")
+    return areas[cell_name]
+
+
+def compare(ours, kit, lef_folder=LEF, kit_lef_path=None, pairs=PAIRS):
+    """One Row per pair, each figure an (ours, kit's) tuple in um2 or SI units, None where not compared."""
+    kit_lef_path = kit_lef_path or kit_lef()
+    for library in (ours, kit):
+        library.check_thresholds()
+
+    rows = []
+    for pair in pairs:
+        ours.cell(pair.ours)
+        for name in pair.kit:
+            kit.cell(name)
+        if not pair.kit:
+            taps = [name for name in kit.cells if "tap" in name]
+            if taps:
+                raise ComparisonError(f"{kit.path} has {', '.join(taps)}; pair {pair.ours} with it")
+        else:
+            check_functions(ours, kit, pair)
+
+        our_area = lef_area(Path(lef_folder) / f"{pair.ours}.lef", pair.ours)
+        area = (our_area, sum(lef_area(kit_lef_path, name) for name in pair.kit) if pair.kit else None)
+        delay = capacitance = toggle = None
+        if pair.timed:
+            (theirs,) = pair.kit
+            delay = (worst_delay(ours, pair.ours), worst_delay(kit, theirs))
+            capacitance = (input_capacitance(ours, pair.ours), input_capacitance(kit, theirs))
+            toggle = (energy(ours, pair.ours), energy(kit, theirs))
+        rows.append(Row(pair.ours, pair.kit, area, delay, capacitance, toggle))
+    return rows
+
+
+def shown(path):
+    path = Path(path).resolve()
+    for base, label in ((ROOT, ""), (spice.kit().parent.resolve(), "$PDK_ROOT/")):
+        if path.is_relative_to(base):
+            return label + str(path.relative_to(base))
+    return str(path)
+
+
+def figures(pair, unit, digits):
+    if pair is None:
+        return ["-", "-", "-"]
+    mine, theirs = pair
+    if theirs is None:
+        return [f"{mine / unit:.{digits}f}", "-", "-"]
+    return [f"{mine / unit:.{digits}f}", f"{theirs / unit:.{digits}f}", f"{mine / theirs:.2f}"]
+
+
+def document(ours, kit, rows, lef_folder=LEF, kit_lef_path=None):
+    kit_lef_path = kit_lef_path or kit_lef()
+    lines = [
+        f"<!-- generated by voles.comparison from {shown(ours.path)}, {shown(lef_folder)}/*.lef, "
+        f"{shown(kit.path)} and {shown(kit_lef_path)}; do not edit -->",
+        "",
+        "# Comparison with the kit's 1.2 V cells",
+        "",
+        f"Every figure is read at an input slew of {SLEW * 1e12:g} ps (20% to 80%) and a load of "
+        f"{LOAD * 1e15:g} fF, by bilinear interpolation in each Liberty table, from {ours.name} for the library "
+        f"and from {kit.name} for the kit. The library's figures come from the characterisation run recorded in "
+        "[characterisation.md](characterisation.md). The area of every cell, the kit's included, is its LEF SIZE "
+        "outline (width by height), never a GDS bounding box.",
+        "",
+        "The worst delay is the greatest cell_rise or cell_fall over every arc. The input capacitance is the "
+        "greatest pin capacitance, and the energy is the greatest mean of rise_power and fall_power over the "
+        "internal_power groups. Each ratio is the library's figure over the kit's. hv_tie_1 has both outputs, "
+        "so it is set against the kit's two tie cells together and by area only.",
+        "",
+        "| cell | kit's cell | area (um2) | kit's area (um2) | ratio | worst delay (ps) | kit's worst delay (ps) "
+        "| ratio | input capacitance (fF) | kit's input capacitance (fF) | ratio | energy per toggle (fJ) "
+        "| kit's energy per toggle (fJ) | ratio |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        kit_cells = " and ".join(row.kit) or NO_TAP
+        cells = [row.ours, kit_cells, *figures(row.area, 1, 3), *figures(row.delay, 1e-12, 1),
+                 *figures(row.capacitance, 1e-15, 2), *figures(row.energy, 1e-15, 2)]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the comparison of the library with the kit's 1.2 V cells")
+    parser.add_argument("--ours", type=Path, default=OURS)
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+    try:
+        ours, kit = Library(args.ours), Library(kit_liberty())
+        text = document(ours, kit, compare(ours, kit))
+    except ComparisonError as error:
+        sys.exit(f"voles.comparison: {error}")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+
+
+if __name__ == "__main__":
+    main()
