@@ -113,8 +113,9 @@ the charge drawn. Magic's extraction of the tap holds only the capacitance of it
 junctions, so the bench shows that the layout adds no conducting path between VDD and VSS and what it
 adds to the rails' capacitance. The current is bound at 0.1 pA at both corners, a fiftieth of the
 static leakage of hv_inv_1 at the slow corner with its input low (5.2 pA), so that a path through a
-tap could not hide among the leakage of the cells. The tap's wells are judged by the routed check's
-LVS, which compares every transistor's body.
+tap could not hide among the leakage of the cells. The tap's ties to the wells can only be judged in a
+placed row, by the LVS of signoff's routed check, which compares every transistor's body, and the
+routed block is not built yet.
 
 ## Row
 
