@@ -181,5 +181,5 @@ def test_area_from_lef(tmp_path):
     (tmp_path / "hv_inv_1.lef").write_text("MACRO hv_inv_1\nEND hv_inv_1\n")
     with pytest.raises(CharacterisationError, match="no SIZE"):
         characterize.area("hv_inv_1", tmp_path)
-    with pytest.raises(CharacterisationError, match="no LEF"):
+    with pytest.raises(CharacterisationError, match="no such LEF file"):
         characterize.area("hv_nand2_1", tmp_path)

@@ -324,13 +324,11 @@ def tables(run, figures, leakage):
 
 
 def area(cell, folder=ROOT / "lef"):
-    path = Path(folder) / f"{cell}.lef"
-    if not path.exists():
-        raise CharacterisationError(f"{cell}: no LEF {path}")
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise CharacterisationError(f"{cell}: {path} has no SIZE")
-    return float(match[1]) * float(match[2])
+    try:
+        width, height = lef.size(Path(folder) / f"{cell}.lef", cell)
+    except ValueError as error:
+        raise CharacterisationError(f"{cell}: {error}") from None
+    return width * height
 
 
 def characterise(corner, cells, folder=RUNS, extracted=spice.EXTRACTED, lef_folder=ROOT / "lef"):

@@ -11,7 +11,8 @@ import liberty.parser
 import sympy
 from liberty.boolean_functions import parse_boolean_function
 
-from voles import spice
+from voles import lef, spice
+from voles.liberty_view import plain
 from voles.template import ROOT
 
 OURS = ROOT / "lib" / "voles_hv_typ_3p30V_25C.lib"
@@ -65,10 +66,6 @@ def kit_liberty():
 
 def kit_lef():
     return spice.kit() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-
-
-def plain(value):
-    return str(value).strip().strip('"').strip()
 
 
 def number(value, where):
@@ -291,25 +288,12 @@ def check_functions(ours, kit, pair):
         raise ComparisonError(f"{pair.ours} in {ours.path} and {' and '.join(pair.kit)} in {kit.path} differ in function")
 
 
-def lef_areas(path):
-    """{macro: SIZE width times height in um2} of a LEF file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ComparisonError(f"{path}: no such LEF file")
-    areas = {}
-    for name, body in re.findall(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", path.read_text(), re.M | re.S):
-        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
-        if size:
-            where = f"{path}: {name} SIZE"
-            areas[name] = number(size[1], where) * number(size[2], where)
-    return areas
-
-
 def lef_area(path, cell_name):
-    areas = lef_areas(path)
-    if cell_name not in areas:
-        raise ComparisonError(f"{path}: no MACRO {cell_name} with a SIZE")
-    return areas[cell_name]
+    try:
+        width, height = lef.size(path, cell_name)
+    except ValueError as error:
+        raise ComparisonError(str(error)) from None
+    return width * height
 
 
 def compare(ours, kit, lef_folder=LEF, kit_lef_path=None, pairs=PAIRS):

@@ -17,7 +17,8 @@ from pathlib import Path
 import klayout.lay
 import liberty.parser
 
-from voles import library, spice
+from voles import lef, library, spice
+from voles.liberty_view import plain
 from voles.template import ROOT
 
 CONFIG = ROOT / "signoff" / "voles.toml"
@@ -343,10 +344,6 @@ def check_input(run, root, path):
 
 # views
 
-def plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"').strip()
-
-
 def read_liberty(path):
     """{cell: (functions {pin: text}, pins {pin: (direction, fF or None)}, leakage in pW)} of a Liberty file."""
     try:
@@ -398,12 +395,10 @@ def read_lef(path, cell):
     if not match:
         raise DatasheetError(f"{path}: no MACRO {cell}")
     body = match[1]
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
-    if not size:
-        raise DatasheetError(f"{path}: MACRO {cell} has no SIZE")
-    width, height = (number(text, f"{path}: {cell} SIZE") for text in (size[1], size[2]))
-    if width <= 0 or height <= 0:
-        raise DatasheetError(f"{path}: {cell} SIZE {size[1]} BY {size[2]} is not an area")
+    try:
+        width, height = lef.size(path, cell)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
     kind = re.search(r"^\s*CLASS\s+([^;]+);", body, re.M)
     pins = []
     for name, pin in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):

@@ -154,3 +154,23 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
+
+
+def size(path, cell):
+    """(width, height) in um of one MACRO's SIZE in a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such LEF file")
+    match = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", path.read_text(), re.M | re.S)
+    if not match:
+        raise ValueError(f"{path}: no MACRO {cell}")
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match[1], re.M)
+    if not found:
+        raise ValueError(f"{path}: MACRO {cell} has no SIZE")
+    try:
+        width, height = float(found[1]), float(found[2])
+    except ValueError:
+        raise ValueError(f"{path}: {cell} SIZE {found[1]} BY {found[2]} is not a pair of numbers") from None
+    if width <= 0 or height <= 0:
+        raise ValueError(f"{path}: {cell} SIZE {found[1]} BY {found[2]} is not an area")
+    return width, height

@@ -132,7 +132,8 @@ def write(corner, cells, arcs, leakage, areas, slews, loads):
 
 
 def plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
+    """An attribute's text without its quotes."""
+    return str(getattr(value, "value", value)).strip().strip('"').strip()
 
 
 def grid(table):

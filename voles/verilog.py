@@ -7,6 +7,7 @@ from pathlib import Path
 import liberty.parser
 
 from voles import expression
+from voles.liberty_view import plain
 from voles.template import ROOT
 
 TYPICAL = ROOT / "lib" / "voles_hv_typ_3p30V_25C.lib"
@@ -41,10 +42,6 @@ def read_liberty(path=TYPICAL):
     if plain(library.get("time_unit")) != "1ns" or [[plain(part).lower() for part in unit] for unit in load_units] != [["1", "pf"]]:
         raise VerilogError(f"{path} is not in ns and pF")
     return library
-
-
-def plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
 
 
 def named(groups, kind, name, where):

@@ -90,7 +90,9 @@ thresholds: delays from 50% to 50%, transitions from 20% to 80% of a linear inpu
 transition and energy is the worst side state, so the timing groups carry no `when`. Internal energy
 is the energy drawn from VDD over the edge, less leakage and, on a rising output, less the load's
 C VDD^2. It can be slightly negative on a falling output at fast input edges, where the input's
-coupling returns charge to VDD, and the sum of the two edges is what signoff compares. Pin capacitance
+coupling returns charge to VDD, and the sum of the two edges is what signoff compares. Every input is
+the related pin of one internal_power group on the output that it switches; an input edge that leaves
+the output where it is (a side input holding it) is given no energy, as in the kit's own Liberty. Pin capacitance
 is the charge that the input draws over a whole edge, divided by VDD, at 75 ps and 10 fF. Leakage is
 given for every input state. The Verilog path delays are the cell_rise and cell_fall entries at
 75 ps and 10 fF of the typical Liberty, as each model's first lines state. The timed run is in
@@ -133,5 +135,5 @@ worth knowing when a cell is drawn without the generator.
 ## Tools
 
 KLayout 0.30 with its Python module, Magic and Netgen (through signoff), ngspice 45 with the kit's
-models, Icarus Verilog, Python 3.11 with PyYAML, liberty-parser, NumPy and pytest, and `signoff`. The kit is read from
+models, Icarus Verilog, Python 3.11 with PyYAML, liberty-parser, SymPy and pytest, and `signoff`. The kit is read from
 `$PDK_ROOT/ihp-sg13g2`.

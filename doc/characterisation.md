@@ -29,5 +29,9 @@ core by `time`), and ngspice-45. A KLayout job ran on the same host during the r
 | slow_3p00V_125C | 143 s | 49 | 16 |
 | both at once, whole command | 144 s | | |
 
+hv_tie_1 draws no more than 1e-4 pW at either corner, because every device of it has its drain at
+its source's potential. That is below what the operating point resolves, and the sign of the figure
+written for it is noise (-9.85e-5 pW at the slow corner).
+
 The CI budget for characterisation is 10 minutes on 2 cores. The flip-flop's constraint bisections are
 not part of this run, because the flip-flop is not built yet.
