@@ -46,7 +46,9 @@ build/views/.verilog: $(VENV)/.installed $(SOURCES) $(wildcard lib/*.lib)
 
 verilog: build/views/.verilog
 
-extract: all
+# extraction reads only the GDS and the committed CDL, so that a new cell can be characterised before
+# the Verilog, which needs its Liberty, is written
+extract: gds
 	$(SIGNOFF) extract signoff/voles.toml
 
 # both corners at once, one ngspice session each, on the netlists that signoff extract wrote
@@ -68,10 +70,10 @@ docs: $(VENV)/.installed
 	$(PYTHON) -m voles.comparison
 	$(PYTHON) -m voles.datasheet
 
-test: extract
+test: all extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: lib
+signoff: all lib
 	$(SIGNOFF) run signoff/voles.toml
 
 clean:

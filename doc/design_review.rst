@@ -226,3 +226,96 @@ the rails at every corner, with at most 2 nA from VDD.
      - minor
      - The block flow makes its own Metal2 tracks with an offset of 0.24 um, as the template states.
      - not built: the block's flow (``voles:routed``).
+
+Review of the characterisation
+------------------------------
+
+The characteriser, the build order of the Liberty and Verilog views and the datasheet benches were put
+to one reviewer with the plan, the issue and a description of the change. The reviewer read the code,
+ran the slow-corner deck again with other step limits, ran the cells alone against the shared deck, and
+built a copy of the project with one more cell. Every finding below was fixed or is listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - ngspice's own step control, with no step limit, took 200 ps steps at the 2.4 ns input slew. At the
+       slow corner hv_inv_1's rise_transition at 2.4 ns and 1 fF read 0.368 ns against 0.285 ns at a
+       10 ps limit, its cell_fall 0.112 ns against 0.128 ns, and hv_nand2_1's B cell_fall changed sign.
+       signoff's arcs check samples other points and passed.
+     - major
+     - Every transient runs with a 10 ps step limit, which the reviewer found within 0.1% of 1 ps and
+       0.5 ps runs.
+     - tests/test_tables.py (hv_inv_1 at 2.4 ns and 1 fF against a transient at a 1 ps limit);
+       tests/test_characterize.py (every transient of the deck carries the limit).
+   * - C2
+     - A new cell could not be built: extraction depended on every view, the Verilog view reads the
+       committed typical Liberty, and the new cell has none, so ``make``, ``make lib`` and ``make views``
+       all stopped at the Verilog.
+     - blocker
+     - Extraction depends on the GDS only, ``make views`` installs the Liberty before it writes the
+       Verilog, and the Verilog step names a cell that the Liberty lacks and says to run ``make views``.
+     - tests/test_make.py (the commands that ``make lib`` and ``make views`` plan).
+   * - C3
+     - A hand cell with inputs (hv_dfrbp_1) or a non-unate input (hv_xor2_1) stopped the whole run, and the
+       bisections of the flip-flop need timing parameters of their own for each instance.
+     - major
+     - Non-unate inputs are characterised, each side state with its own sense, and written as
+       non_unate. A hand cell with inputs still stops the run with its name; its characterisation and
+       the bisections come with the flip-flop.
+     - tests/test_characterize.py (senses of A, !A and A^B); the flip-flop part is open
+       (``project:cell:hv_dfrbp_1``, ``project:check:constraint_slowdown``).
+   * - C4
+     - Inputs carried no internal power of their own. At the slow corner, 75 ps and 10 fF, hv_nand2_1's A
+       with B low draws a net 0.48 fJ a cycle from VDD with its output held, and the flip-flop's clock
+       energy while Q holds would be missing the same way.
+     - minor
+     - Every side state in which an input leaves the output where it is gets an instance, and the input
+       pin an internal_power group with that state as its ``when`` (rise and fall energy against the
+       input transition, at 10 fF).
+     - tests/test_liberty.py (a Liberty without one such group fails); tests/test_characterize.py;
+       tests/test_tables.py (each edge against five settled cycles of a separate transient).
+       signoff's arcs check starts each edge of hv_aoi21_1's B1 with A1 and A2 high from the operating
+       point, where the node above B1's PMOS sits at VDD, and disagrees by about 10 fJ; that item is a
+       ``tool:`` row of signoff/pending.
+   * - C5
+     - At the slow corner the output transitions at 0.16 pF were 2.47 to 2.50 ns with a 2.4 ns input,
+       so a load within max_capacitance broke max_transition at the next input.
+     - minor
+     - max_capacitance of each output and corner is the least load at which any of its transitions
+       reaches max_transition, read linearly between load points. A load grid that scales with the drive
+       comes with hv_inv_4.
+     - tests/test_characterize.py (a case just past the limit and just inside it, arcs in both orders);
+       the load grid of larger drives is open (``project:cell:hv_inv_4``).
+   * - C6
+     - The energy test compared only the mean of the two edges, so exchanging rise_power and fall_power,
+       or taking the load's C VDD^2 off the falling edge, passed.
+     - minor
+     - Each edge is compared with its own window of a separate transient.
+     - tests/test_tables.py.
+   * - C7
+     - The tap's extracted netlist holds only capacitors, so its rail current is exactly zero and the
+       bench catches only a short between the rails. hv_tie_1's slow-corner leakage is written as
+       -9.85e-5 pW, a numerical zero.
+     - minor
+     - No change to the bench, whose reach the README states. The tie's leakage is kept as measured, not
+       clamped, and doc/characterisation.md says that its sign is noise.
+     - signoff spec row ``hv_tap_1_rail_current``; tests/test_benches.py (a 1 Mohm path fails it).
+   * - C8
+     - The Verilog delays were written to 0.1 ps under a 1 ps precision, so a simulator rounded them.
+     - minor
+     - The models use ```timescale 1ns/100fs``.
+     - tests/test_verilog.py (a vvp run shows each edge at its written delay).
+   * - C9
+     - A transient that fails fails every measure of its point, and the error named the first instance,
+       not the point.
+     - minor
+     - The deck prints a marker before every transient, and an ngspice error names the point in which it
+       came.
+     - tests/test_characterize.py.

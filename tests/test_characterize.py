@@ -1,6 +1,6 @@
 import pytest
 
-from voles import characterize, expression, library, spice
+from voles import characterize, expression, library, liberty_view, spice
 from voles.characterize import CharacterisationError
 
 CELLS = library.read()
@@ -26,40 +26,51 @@ def settled(run, vdd=TYPICAL.vdd):
             continue
         slot, figure = run.slots[int(match[3])], match[4]
         window = int(figure[-1])
-        edge = slot.edges()[window - 1]
+        if slot.sense == "held":
+            high = slot.level
+        else:
+            high = slot.edges()[window - 1] == "rise"
         figures[name] = {"delay": 1e-10, "slew": 1.2e-10, "supply": -1e-14,
                          "input": -1e-14 if window == 1 else 1e-14,
-                         "end": vdd if edge == "rise" else 0.0}[figure[:-1]]
+                         "end": vdd if high else 0.0}[figure[:-1]]
     return figures
 
 
-def test_arcs_of_the_aoi21():
-    found = {pin: (negative, states) for pin, negative, states in characterize.arcs(CELLS["hv_aoi21_1"].function, ["A1", "A2", "B1"])}
-    assert found["A1"] == (True, [(("A2", True), ("B1", False))])
-    assert found["B1"][0] and [dict(state) for state in found["B1"][1]] == [
-        {"A1": False, "A2": False}, {"A1": False, "A2": True}, {"A1": True, "A2": False}]
+def senses(function, inputs, pin):
+    return {tuple(sorted(side)): sense for side, sense, _ in characterize.side_states(function, inputs, pin)}
 
 
-def test_arcs_in_either_input_order():
+def test_side_states_of_the_aoi21():
     function = CELLS["hv_aoi21_1"].function
-    forward = {pin: sorted(map(sorted, states)) for pin, _, states in characterize.arcs(function, ["A1", "A2", "B1"])}
-    backward = {pin: sorted(map(sorted, states)) for pin, _, states in characterize.arcs(function, ["B1", "A2", "A1"])}
-    assert forward == backward
+    assert senses(function, ["A1", "A2", "B1"], "A1") == {
+        (("A2", False), ("B1", False)): "held", (("A2", False), ("B1", True)): "held",
+        (("A2", True), ("B1", False)): "negative", (("A2", True), ("B1", True)): "held"}
+    assert [sense for sense in senses(function, ["A1", "A2", "B1"], "B1").values()] == ["negative"] * 3 + ["held"]
 
 
-def test_positive_arc():
-    (pin, negative, states), = characterize.arcs(expression.load("A", ["A"]), ["A"])
-    assert (pin, negative, states) == ("A", False, [()])
+def test_side_states_in_either_input_order():
+    function = CELLS["hv_aoi21_1"].function
+    for pin in ("A1", "A2", "B1"):
+        assert senses(function, ["A1", "A2", "B1"], pin) == senses(function, ["B1", "A2", "A1"], pin)
 
 
-def test_arc_that_is_not_unate_is_refused():
-    with pytest.raises(CharacterisationError, match="not unate"):
-        characterize.arcs(expression.load("A^B", ["A", "B"]), ["A", "B"])
+def test_held_output_level():
+    found = {side: level for side, sense, level in characterize.side_states(CELLS["hv_nand2_1"].function, ["A", "B"], "A")
+             if sense == "held"}
+    assert found == {(("B", False),): True}
+
+
+@pytest.mark.parametrize("text, sense", [("A", "positive_unate"), ("!A", "negative_unate"), ("A^B", "non_unate")])
+def test_timing_sense(text, sense):
+    function = expression.load(text, sorted(expression.variables(expression.parse(text))))
+    inputs = sorted(expression.variables(function))
+    found = [item for _, item, _ in characterize.side_states(function, inputs, "A")]
+    assert liberty_view.timing_sense(found) == sense
 
 
 def test_input_that_never_switches_is_refused():
     with pytest.raises(CharacterisationError, match="never changes"):
-        characterize.arcs(expression.load("A|!A&B", ["A", "B"]), ["A", "B", "C"])
+        characterize.side_states(expression.load("A|!A&B", ["A", "B"]), ["A", "B", "C"], "C")
 
 
 def test_windows_hold_the_ramp_and_grow_with_load():
@@ -71,9 +82,12 @@ def test_windows_hold_the_ramp_and_grow_with_load():
 
 def test_every_slot_in_the_deck():
     run = characterize.deck(TYPICAL, chosen("hv_inv_1", "hv_nand2_1", "hv_tie_1"))
-    assert [slot.describe() for slot in run.slots] == ["hv_inv_1 A to Y", "hv_nand2_1 A to Y with B=1", "hv_nand2_1 B to Y with A=1"]
+    assert [slot.describe() for slot in run.slots] == [
+        "hv_inv_1 A to Y", "hv_nand2_1 A to Y with B=0 (output held)", "hv_nand2_1 A to Y with B=1",
+        "hv_nand2_1 B to Y with A=0 (output held)", "hv_nand2_1 B to Y with A=1"]
     assert run.text.count("\ntran ") == len(characterize.points())
-    assert len(run.expected) == len(run.slots) * len(characterize.points()) * 10 + 2 + 4 + 1
+    assert all(line.endswith(f" 0 {characterize.MAX_STEP:g}n") for line in run.text.splitlines() if line.startswith("tran "))
+    assert len(run.expected) == (3 * 10 + 2 * 4) * len(characterize.points()) + 2 + 4 + 1
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -95,11 +109,11 @@ def test_missing_figure_names_cell_arc_and_point():
 
 def test_failed_measure_names_cell_arc_and_point():
     run = characterize.deck(TYPICAL, chosen("hv_nand2_1"))
-    line = " meas tran p61_s1_delay1 trig v(s1_b) val=1.65 td=0.2n rise=1 targ v(s1_y) val=1.65 td=0.2n fall=1 failed!"
+    line = " meas tran p61_s3_delay1 trig v(s3_b) val=1.65 td=0.2n rise=1 targ v(s3_y) val=1.65 td=0.2n fall=1 failed!"
     with pytest.raises(CharacterisationError, match=r"hv_nand2_1 B to Y with A=1 at slew 2.4 ns and load 0.005 pF \(delay1\): the measure failed"):
         characterize.parse(run, printed(run, settled(run), extra=[line]))
     line = "Error: measure  p00_s0_end2  find(AT) : out of interval"
-    with pytest.raises(CharacterisationError, match=r"hv_nand2_1 A to Y with B=1 .* \(end2\): the measure failed"):
+    with pytest.raises(CharacterisationError, match=r"hv_nand2_1 A to Y with B=0 \(output held\) .* \(end2\): the measure failed"):
         characterize.parse(run, printed(run, settled(run), extra=[line]))
 
 
@@ -128,7 +142,7 @@ def tabled(run, figures):
 @pytest.mark.parametrize("first, second", [(1.5e-10, 1.1e-10), (1.1e-10, 1.5e-10)])
 def test_slowest_side_state_in_either_order(first, second):
     run = characterize.deck(TYPICAL, chosen("hv_aoi21_1"))
-    b1 = [slot for slot in run.slots if slot.pin == "B1"]
+    b1 = [slot for slot in run.slots if slot.pin == "B1" and slot.sense != "held"]
     figures = settled(run)
     figures[characterize.figure_name((3, 4), b1[0], "delay1")] = first
     figures[characterize.figure_name((3, 4), b1[2], "delay1")] = second
@@ -183,3 +197,64 @@ def test_area_from_lef(tmp_path):
         characterize.area("hv_inv_1", tmp_path)
     with pytest.raises(CharacterisationError, match="no such LEF file"):
         characterize.area("hv_nand2_1", tmp_path)
+
+
+def test_failed_transient_names_its_point():
+    run = characterize.deck(TYPICAL, chosen("hv_inv_1"))
+    lines = ["voles point = 00", "voles point = 25", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09", "tran simulation(s) aborted"]
+    with pytest.raises(CharacterisationError, match=r"ngspice failed in the transient at slew 0.15 ns and load 0.08 pF: doAnalyses"):
+        characterize.parse(run, printed(run, settled(run), extra=lines))
+    with pytest.raises(CharacterisationError, match="unparsed point marker"):
+        characterize.parse(run, printed(run, settled(run), extra=["voles point = 79"]))
+
+
+def test_held_input_energy_against_its_transition():
+    run = characterize.deck(TYPICAL, chosen("hv_nand2_1"))
+    held = [slot for slot in run.slots if slot.pin == "A" and slot.sense == "held"][0]
+    figures = settled(run)
+    figures[characterize.figure_name((4, characterize.DATASHEET_POINT[1]), held, "supply1")] = 2e-15
+    figures[characterize.figure_name((4, 0), held, "supply1")] = 9e-15
+    energies = tabled(run, figures)[("hv_nand2_1", "A")]["held"][(("B", False),)]
+    assert energies["rise_power"][4] == pytest.approx(-TYPICAL.vdd * 2e-3, rel=1e-3)
+    assert energies["fall_power"][4] == pytest.approx(TYPICAL.vdd * 1e-2, rel=1e-3)
+    assert sorted(energies["rise_power"]) == list(range(len(characterize.SLEWS)))
+
+
+def test_held_output_must_stay():
+    run = characterize.deck(TYPICAL, chosen("hv_nand2_1"))
+    figures = settled(run)
+    figures["p10_s0_end1"] = TYPICAL.vdd * 0.98
+    with pytest.raises(CharacterisationError, match=r"hv_nand2_1 A to Y with B=0 \(output held\) at slew 0.075 ns and load 0.001 pF \(end1\)"):
+        tabled(run, figures)
+
+
+def arc(rise_last, fall_last):
+    """Transitions of 0.1 ns at every point but the greatest load, where they are as given."""
+    columns = len(characterize.LOADS)
+    found = {"output": "Y"}
+    for kind, last in (("rise_transition", rise_last), ("fall_transition", fall_last)):
+        found[kind] = {(row, column): (last if column == columns - 1 else 0.1)
+                       for row in range(len(characterize.SLEWS)) for column in range(columns)}
+    return found
+
+
+def test_max_capacitance_where_a_transition_passes_the_limit():
+    limit = characterize.SLEWS[-1]
+    low, high = characterize.LOADS[-2], characterize.LOADS[-1]
+    assert characterize.max_capacitance([arc(limit - 0.01, 0.5)], "Y") == high
+    just_past = characterize.max_capacitance([arc(limit + 0.01, 0.5)], "Y")
+    assert just_past == pytest.approx(low + (limit - 0.1) / (limit + 0.01 - 0.1) * (high - low))
+    assert just_past < high
+
+
+def test_max_capacitance_takes_the_least_in_either_order():
+    first, second = arc(4.0, 0.5), arc(0.5, 3.0)
+    one, other = characterize.max_capacitance([first, second], "Y"), characterize.max_capacitance([second, first], "Y")
+    assert one == other == characterize.max_capacitance([first], "Y") < characterize.max_capacitance([second], "Y")
+
+
+def test_max_capacitance_refuses_an_output_too_slow_at_the_least_load():
+    slow = arc(0.5, 0.5)
+    slow["rise_transition"][(6, 0)] = characterize.SLEWS[-1] + 0.1
+    with pytest.raises(CharacterisationError, match="least load"):
+        characterize.max_capacitance([slow], "Y")

@@ -64,3 +64,10 @@ def test_table_of_the_wrong_size_fails():
 def test_garbled_or_empty_liberty_fails():
     assert faults(TYPICAL.read_text()[:-200], SIZE)[0].startswith("not Liberty")
     assert faults("library (empty) { }", SIZE) == ["no cell"]
+
+
+def test_missing_held_input_power_fails():
+    text = TYPICAL.read_text()
+    start = text.index("      internal_power () {\n        when : \"!B\";", text.index("cell (hv_nand2_1)"))
+    text = text[:start] + text[text.index("\n      }\n", start) + len("\n      }\n"):]
+    assert faults(text, SIZE) == ["hv_nand2_1/A: 0 internal_power groups when !B"]

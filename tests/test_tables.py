@@ -82,12 +82,77 @@ va a 0 pwl(0 0 1n 0 1.125n {VDD} 6n {VDD} 6.125n 0)
 cl y 0 10f
 .control
 tran 1p 11n
-meas tran charge integ i(vdd) from=0.5n to=11n
-echo "figure charge = $&charge"
+meas tran falling integ i(vdd) from=0.5n to=6n
+meas tran rising integ i(vdd) from=6n to=11n
+echo "figure falling = $&falling"
+echo "figure rising = $&rising"
 .endc"""
     found = simulate(tmp_path, ["hv_inv_1"], body)
-    per_toggle = (-found["charge"] * VDD - 10e-15 * VDD ** 2) / 2 * 1e12
     row, column = characterize.DATASHEET_POINT
     rise = table("hv_inv_1", "A", "rise_power", "internal_power")[row][column]
     fall = table("hv_inv_1", "A", "fall_power", "internal_power")[row][column]
+    by_hand = {"rise": (-found["rising"] * VDD - 10e-15 * VDD ** 2) * 1e12, "fall": -found["falling"] * VDD * 1e12}
+    assert abs(rise - fall) > 0.01, "the edges must differ here for a swap to show"
+    assert by_hand["rise"] == pytest.approx(rise, rel=0.05)
+    assert by_hand["fall"] == pytest.approx(fall, abs=0.05 * abs(rise))
+    per_toggle = (by_hand["rise"] + by_hand["fall"]) / 2
     assert per_toggle == pytest.approx((rise + fall) / 2, rel=0.05)
+
+
+def test_slowest_ramp_and_least_load(tmp_path):
+    slew, load = characterize.SLEWS[-1], characterize.LOADS[0]
+    ramp = slew / 0.6
+    body = f"""
+x1 a y vdd 0 hv_inv_1
+vdd vdd 0 {VDD}
+va a 0 pwl(0 0 1n 0 {1 + ramp}n {VDD} 12n {VDD} {12 + ramp}n 0)
+cl y 0 {load}p
+.control
+tran 1p 24n 0 1p
+meas tran delay trig v(a) val={VDD / 2} rise=1 targ v(y) val={VDD / 2} fall=1
+meas tran transition trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=1
+echo "figure delay = $&delay"
+echo "figure transition = $&transition"
+.endc"""
+    found = simulate(tmp_path, ["hv_inv_1"], body)
+    last = len(characterize.SLEWS) - 1
+    assert found["delay"] * 1e9 == pytest.approx(table("hv_inv_1", "A", "cell_fall")[last][0], rel=0.03, abs=0.002)
+    assert found["transition"] * 1e9 == pytest.approx(table("hv_inv_1", "A", "rise_transition")[last][0], rel=0.03, abs=0.002)
+
+
+def held_power(name, pin, state):
+    group = [group for group in cell(name).get_group("pin", pin).get_groups("internal_power")
+             if plain(group.get("when")) == state][0]
+    row = characterize.DATASHEET_POINT[0]
+    return {edge: [float(word) for word in plain(group.get_group(f"{edge}_power").get("values")[0]).split(",")][row]
+            for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("name, pin, held, ports", [
+    ("hv_aoi21_1", "B1", "A1&A2", {"A1": VDD, "A2": VDD}),
+    ("hv_nand2_1", "A", "!B", {"B": 0}),
+])
+def test_held_input_energy_in_steady_toggling(tmp_path, name, pin, held, ports):
+    # five settled cycles of 4.25 ns with 125 ps ramps, each edge in its own half period
+    order = {"hv_aoi21_1": ["A1", "A2", "B1"], "hv_nand2_1": ["A", "B"]}[name]
+    sources = "\n".join(f"v{port} {port.lower()} 0 {level}" for port, level in ports.items())
+    body = f"""
+x1 {' '.join(port.lower() for port in order)} y vdd 0 {name}
+vdd vdd 0 {VDD}
+{sources}
+v{pin} {pin.lower()} 0 pulse(0 {VDD} 0.5n 0.125n 0.125n 2n 4.25n)
+cl y 0 10f
+.control
+tran 1p 40n 0 10p
+meas tran rising integ i(vdd) from=17.5n to=19.625n
+meas tran falling integ i(vdd) from=19.625n to=21.75n
+meas tran cycles integ i(vdd) from=17.5n to=38.75n
+echo "figure rising = $&rising"
+echo "figure falling = $&falling"
+echo "figure cycles = $&cycles"
+.endc"""
+    found = simulate(tmp_path, [name], body)
+    table = held_power(name, pin, held)
+    assert -found["rising"] * VDD * 1e12 == pytest.approx(table["rise"], abs=5e-4)
+    assert -found["falling"] * VDD * 1e12 == pytest.approx(table["fall"], abs=5e-4)
+    assert -found["cycles"] * VDD * 1e12 / 5 == pytest.approx(table["rise"] + table["fall"], abs=2.5e-4)

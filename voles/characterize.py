@@ -21,11 +21,13 @@ SETTLE = 1.5           # ns after a ramp before the next edge, at the least load
 SETTLE_PER_PF = 150.0  # ns more per pF of load
 SETTLED = 0.01         # share of VDD within which an output ends each window
 TAIL = 0.05            # ns simulated past the end, so that the last window's end is a time point
+MAX_STEP = 0.01        # ns; ngspice's own step control overstates transitions by up to a third at slow ramps
 OUTPUT = ROOT / "build" / "views" / "lib"
 RUNS = ROOT / "build" / "characterize"
 PREFIX = "voles"
 FIGURE = re.compile(rf"^{PREFIX} (\w+) = (.*)$")
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)|meas\w*\s+tran\s+(\w+)\b.*failed)", re.I)
+BROKEN = re.compile(r"error|abort|timestep too small", re.I)
 POINT_FIGURE = re.compile(r"^p(\d)(\d)_s(\d+)_(\w+)$")
 LEAK_FIGURE = re.compile(r"^leak_l(\d+)_(\d+)$")
 
@@ -42,15 +44,17 @@ class Slot:
     pin: str
     output: str
     side: tuple         # ((pin, level), ...)
-    negative: bool      # the output moves against the input
+    sense: str          # negative or positive as the output follows the input; held where it does not move
+    level: bool = False # the output's level where it is held
 
     def describe(self):
         held = ", ".join(f"{pin}={int(level)}" for pin, level in self.side)
-        return f"{self.cell} {self.pin} to {self.output}" + (f" with {held}" if held else "")
+        text = f"{self.cell} {self.pin} to {self.output}" + (f" with {held}" if held else "")
+        return text + (" (output held)" if self.sense == "held" else "")
 
     def edges(self):
         """Output edge in the first window (input rising) and in the second (input falling)."""
-        return ("fall", "rise") if self.negative else ("rise", "fall")
+        return {"negative": ("fall", "rise"), "positive": ("rise", "fall")}[self.sense]
 
 
 @dataclasses.dataclass
@@ -74,24 +78,18 @@ def ports(cell, extracted=spice.EXTRACTED):
     return match[1].split()
 
 
-def arcs(function, inputs):
-    """(pin, negative, side states) for every input; each side state lets the pin switch the output."""
+def side_states(function, inputs, pin):
+    """(side state, sense, output level where held) for every level of the inputs other than pin."""
+    others = [name for name in inputs if name != pin]
     found = []
-    for pin in inputs:
-        others = [name for name in inputs if name != pin]
-        states, senses = [], set()
-        for levels in itertools.product((False, True), repeat=len(others)):
-            values = dict(zip(others, levels))
-            low = expression.evaluate(function, {**values, pin: False})
-            high = expression.evaluate(function, {**values, pin: True})
-            if low != high:
-                states.append(tuple(zip(others, levels)))
-                senses.add(high < low)
-        if not states:
-            raise CharacterisationError(f"input {pin} never changes the output")
-        if len(senses) > 1:
-            raise CharacterisationError(f"input {pin} is not unate, and only unate arcs are characterised so far")
-        found.append((pin, senses.pop(), states))
+    for levels in itertools.product((False, True), repeat=len(others)):
+        values = dict(zip(others, levels))
+        low = expression.evaluate(function, {**values, pin: False})
+        high = expression.evaluate(function, {**values, pin: True})
+        sense = "held" if low == high else ("negative" if high < low else "positive")
+        found.append((tuple(zip(others, levels)), sense, low))
+    if all(sense == "held" for _, sense, _ in found):
+        raise CharacterisationError(f"input {pin} never changes the output")
     return found
 
 
@@ -110,13 +108,13 @@ def slots_of(cells):
     for cell in cells.values():
         if isinstance(cell, library.Hand):
             continue
-        try:
-            cell_arcs = arcs(cell.function, cell.inputs)
-        except CharacterisationError as error:
-            raise CharacterisationError(f"{cell.name}: {error}") from error
-        for pin, negative, states in cell_arcs:
-            for side in states:
-                found.append(Slot(len(found), cell.name, pin, cell.output, side, negative))
+        for pin in cell.inputs:
+            try:
+                states_of_pin = side_states(cell.function, cell.inputs, pin)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{cell.name}: {error}") from error
+            for side, sense, level in states_of_pin:
+                found.append(Slot(len(found), cell.name, pin, cell.output, side, sense, level))
     return found
 
 
@@ -158,6 +156,13 @@ def measures(slot, point, vdd):
     pin, out = f"v({node(prefix, slot.pin)})", f"v({node(prefix, slot.output)})"
     half = vdd / 2
     lines, names = [], []
+    if slot.sense == "held":
+        for window, start, stop in ((1, first, second), (2, second, end)):
+            name = lambda figure: figure_name(point, slot, f"{figure}{window}")
+            lines += [f"meas tran {name('supply')} integ i(v{prefix}_vdd) from={start:g}n to={stop:g}n",
+                      f"meas tran {name('end')} find {out} at={stop:g}n"]
+            names += [name("supply"), name("end")]
+        return lines, names
     windows = ((1, first, second, "rise", slot.edges()[0]), (2, second, end, "fall", slot.edges()[1]))
     for window, start, stop, edge_in, edge_out in windows:
         low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
@@ -215,7 +220,8 @@ def deck(corner, cells, extracted=spice.EXTRACTED):
         control += [f"* slew {SLEWS[point[0]]} ns, load {LOADS[point[1]]} pF",
                     f"alterparam slew={SLEWS[point[0]]}n", f"alterparam load={LOADS[point[1]]}p",
                     f"alterparam first={first:g}n", f"alterparam second={second:g}n", f"alterparam end={end:g}n",
-                    "reset", f"tran {ramp / 20:g}n {end + TAIL:g}n"]
+                    f'echo "{PREFIX} point = {point[0]}{point[1]}"',
+                    "reset", f"tran {ramp / 20:g}n {end + TAIL:g}n 0 {MAX_STEP:g}n"]
         for slot in slots:
             slot_lines, slot_names = measures(slot, point, corner.vdd)
             control += slot_lines
@@ -223,6 +229,7 @@ def deck(corner, cells, extracted=spice.EXTRACTED):
             expected += slot_names
         control.append("destroy all")
 
+    control.append(f'echo "{PREFIX} point = leakage"')
     for name in names:
         prefix, inputs = leakage[name]
         for number, state in enumerate(states(inputs)):
@@ -253,20 +260,34 @@ def where(run, name):
     return name
 
 
+def marked(value):
+    """The words for a point marker such as 34 or leakage."""
+    if value == "leakage":
+        return "the leakage operating points"
+    if re.fullmatch(r"\d\d", value) and int(value[0]) < len(SLEWS) and int(value[1]) < len(LOADS):
+        return f"the transient at slew {SLEWS[int(value[0])]} ns and load {LOADS[int(value[1])]} pF"
+    raise CharacterisationError(f"unparsed point marker {value!r}")
+
+
 def parse(run, printed):
     """{figure: value} from the session's output; a failed measure, a garbled or a missing figure stops it."""
-    found = {}
+    found, point = {}, "the set-up"
     for line in printed.splitlines():
         failed = FAILED.match(line)
         if failed:
             name = failed[1] or failed[2]
             raise CharacterisationError(f"{run.corner.name}: {where(run, name)}: the measure failed: {line.strip()}")
         if not line.startswith(PREFIX + " "):
+            if BROKEN.search(line):
+                raise CharacterisationError(f"{run.corner.name}: ngspice failed in {point}: {line.strip()}")
             continue
         match = FIGURE.match(line)
         if not match:
             raise CharacterisationError(f"{run.corner.name}: unparsed line {line!r}")
         name, value = match[1], match[2].strip()
+        if name == "point":
+            point = marked(value)
+            continue
         try:
             found[name] = float(value)
         except ValueError:
@@ -287,24 +308,38 @@ def leakage_of(run, figures):
     return found
 
 
+def settled(run, figures, point, slot, window, target):
+    value = figures[figure_name(point, slot, f"end{window}")]
+    if abs(value - target) > SETTLED * run.corner.vdd:
+        raise CharacterisationError(
+            f"{run.corner.name}: {where(run, figure_name(point, slot, f'end{window}'))}: the output "
+            f"ended at {value:.4g} V, not within {SETTLED:.0%} of {target:g} V")
+
+
 def tables(run, figures, leakage):
-    """{(cell, pin): arc} with 7x7 tables in ns, pJ and the pin's capacitances in pF, each the worst side state."""
+    """{(cell, pin): arc} with 7x7 tables in ns and pJ, each the worst switching side state, the pin's
+    capacitances in pF, and the energy of each held side state against the input transition."""
     vdd = run.corner.vdd
     found = {}
     for slot in run.slots:
         mean_leakage = sum(power for _, power in leakage[slot.cell]) / len(leakage[slot.cell])
-        arc = found.setdefault((slot.cell, slot.pin), {"negative": slot.negative, "output": slot.output,
+        arc = found.setdefault((slot.cell, slot.pin), {"senses": set(), "output": slot.output, "held": {},
                                                        "rise_capacitance": 0.0, "fall_capacitance": 0.0})
+        arc["senses"].add(slot.sense)
         for point in points():
             _, first, second, end = timing(point)
-            for window, edge, length in ((1, slot.edges()[0], second - first), (2, slot.edges()[1], end - second)):
+            lengths = {1: second - first, 2: end - second}
+            if slot.sense == "held":
+                for window, edge in ((1, "rise"), (2, "fall")):
+                    settled(run, figures, point, slot, window, vdd if slot.level else 0.0)
+                    if point[1] == DATASHEET_POINT[1]:
+                        energy = -vdd * figures[figure_name(point, slot, f"supply{window}")] - mean_leakage * lengths[window] * 1e-9
+                        arc["held"].setdefault(slot.side, {}).setdefault(f"{edge}_power", {})[point[0]] = energy * 1e12
+                continue
+            for window, edge in ((1, slot.edges()[0]), (2, slot.edges()[1])):
                 figure = lambda name: figures[figure_name(point, slot, f"{name}{window}")]
-                target = vdd if edge == "rise" else 0.0
-                if abs(figure("end") - target) > SETTLED * vdd:
-                    raise CharacterisationError(
-                        f"{run.corner.name}: {where(run, figure_name(point, slot, f'end{window}'))}: the output "
-                        f"ended at {figure('end'):.4g} V, not within {SETTLED:.0%} of {target:g} V")
-                energy = -vdd * figure("supply") - mean_leakage * length * 1e-9
+                settled(run, figures, point, slot, window, vdd if edge == "rise" else 0.0)
+                energy = -vdd * figure("supply") - mean_leakage * lengths[window] * 1e-9
                 if edge == "rise":
                     energy -= LOADS[point[1]] * 1e-12 * vdd ** 2
                 values = {f"cell_{edge}": figure("delay") * 1e9, f"{edge}_transition": figure("slew") * 1e9,
@@ -321,6 +356,26 @@ def tables(run, figures, leakage):
                 arc["rise_capacitance"] = max(arc["rise_capacitance"], rising)
                 arc["fall_capacitance"] = max(arc["fall_capacitance"], falling)
     return found
+
+
+def max_capacitance(arcs, output, limit=SLEWS[-1]):
+    """The least load in pF at which any transition of the output's arcs reaches limit ns, read linearly
+    between load points, or the greatest load where none does."""
+    least = LOADS[-1]
+    for arc in arcs:
+        if arc["output"] != output:
+            continue
+        for kind in ("rise_transition", "fall_transition"):
+            for row in range(len(SLEWS)):
+                values = [arc[kind][(row, column)] for column in range(len(LOADS))]
+                if values[0] > limit:
+                    raise CharacterisationError(f"output {output}: the transition at the least load exceeds {limit} ns")
+                for column in range(1, len(LOADS)):
+                    if values[column] > limit:
+                        share = (limit - values[column - 1]) / (values[column] - values[column - 1])
+                        least = min(least, LOADS[column - 1] + share * (LOADS[column] - LOADS[column - 1]))
+                        break
+    return least
 
 
 def area(cell, folder=ROOT / "lef"):
@@ -344,7 +399,14 @@ def characterise(corner, cells, folder=RUNS, extracted=spice.EXTRACTED, lef_fold
     leakage = leakage_of(run, figures)
     arcs_found = tables(run, figures, leakage)
     areas = {name: area(name, lef_folder) for name in cells}
-    text = liberty_view.write(corner, cells, arcs_found, leakage, areas, SLEWS, LOADS)
+    limits = {}
+    for name, cell in cells.items():
+        if isinstance(cell, library.Generated):
+            try:
+                limits[name] = max_capacitance([arc for (owner, _), arc in arcs_found.items() if owner == name], cell.output)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{corner.name}: {name}: {error}") from None
+    text = liberty_view.write(corner, cells, arcs_found, leakage, areas, SLEWS, LOADS, limits)
     return text, len(points()), seconds
 
 

@@ -5,6 +5,7 @@ import shutil
 import sys
 
 from voles import euler, layout, lef, library, netlist, network, template, verilog
+from voles.liberty_view import plain
 from voles.template import ROOT
 
 VIEWS = ROOT / "build" / "views"
@@ -31,6 +32,11 @@ def views(cells):
 def models(cells):
     """Verilog of every cell under build/views, its path delays from the committed typical Liberty."""
     typical = verilog.read_liberty(verilog.TYPICAL)
+    named = {plain(group.args[0]) for group in typical.get_groups("cell")}
+    missing = sorted(name for name in cells if name not in named)
+    if missing:
+        raise ValueError(f"{verilog.TYPICAL.name} has no {', '.join(missing)}; make views characterises a new "
+                         "cell and installs its Liberty before its Verilog is written")
     for cell in cells.values():
         if isinstance(cell, library.Hand):
             text = verilog.constant(cell.name, cell.outputs)

@@ -1,5 +1,6 @@
 """Liberty text of one corner, written with liberty-parser's groups."""
 
+import itertools
 import re
 
 import liberty.parser
@@ -24,6 +25,12 @@ def table(kind, template, slews, loads, values):
     return Group(kind, [template], [Attribute("index_1", [quoted(numbers(slews))]),
                                     Attribute("index_2", [quoted(numbers(loads))]),
                                     Attribute("values", rows)])
+
+
+def passive(kind, slews, values):
+    """An input's energy against its own transition, where the output does not move."""
+    return Group(kind, ["passive_energy_7"], [Attribute("index_1", [quoted(numbers(slews))]),
+                                              Attribute("values", [quoted(numbers(values[row] for row in range(len(slews))))])])
 
 
 def when(state):
@@ -61,6 +68,8 @@ def header(corner, slews, loads):
         Group("power_lut_template", ["energy_7x7"], [
             Attribute("variable_1", "input_transition_time"), Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", [quoted(numbers(slews))]), Attribute("index_2", [quoted(numbers(loads))])]),
+        Group("power_lut_template", ["passive_energy_7"], [
+            Attribute("variable_1", "input_transition_time"), Attribute("index_1", [quoted(numbers(slews))])]),
     ]
     return name, [Attribute(key, value) for key, value in attributes], groups
 
@@ -78,22 +87,25 @@ def leakage_groups(states):
     return attributes, groups
 
 
-def combinational(cell, arcs, states, area, slews, loads):
+def combinational(cell, arcs, states, area, slews, loads, max_capacitance):
     attributes, groups = leakage_groups(states)
     output = Group("pin", [cell.output], [Attribute("direction", "output"),
                                           Attribute("function", quoted(expression.text(cell.function))),
-                                          Attribute("max_capacitance", f"{loads[-1]:g}")])
+                                          Attribute("max_capacitance", f"{max_capacitance:.4g}")])
     for pin in cell.inputs:
         arc = arcs[(cell.name, pin)]
+        held = [Group("internal_power", [], [Attribute("when", when(dict(side)))],
+                      [passive(kind, slews, energies[kind]) for kind in ("rise_power", "fall_power")])
+                for side, energies in sorted(arc["held"].items())]
         groups.append(Group("pin", [pin], [
             Attribute("direction", "input"),
             Attribute("capacitance", f"{max(arc['rise_capacitance'], arc['fall_capacitance']):.6g}"),
             Attribute("rise_capacitance", f"{arc['rise_capacitance']:.6g}"),
             Attribute("fall_capacitance", f"{arc['fall_capacitance']:.6g}"),
-            Attribute("max_transition", f"{slews[-1]:g}")]))
+            Attribute("max_transition", f"{slews[-1]:g}")], held))
         output.groups.append(Group("timing", [], [
             Attribute("related_pin", quoted(pin)),
-            Attribute("timing_sense", "negative_unate" if arc["negative"] else "positive_unate"),
+            Attribute("timing_sense", timing_sense(arc["senses"])),
             Attribute("timing_type", "combinational")],
             [table(kind, "delay_7x7", slews, loads, arc[kind])
              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]))
@@ -118,12 +130,18 @@ def physical(cell, states, area):
                                        Attribute("dont_touch", "true"), Attribute("dont_use", "true")], groups)
 
 
-def write(corner, cells, arcs, leakage, areas, slews, loads):
+def timing_sense(senses):
+    switching = set(senses) - {"held"}
+    return f"{switching.pop()}_unate" if len(switching) == 1 else "non_unate"
+
+
+def write(corner, cells, arcs, leakage, areas, slews, loads, limits):
+    """limits holds each combinational cell's max_capacitance in pF."""
     name, attributes, groups = header(corner, slews, loads)
     for cell_name in sorted(cells):
         cell = cells[cell_name]
         if isinstance(cell, library.Generated):
-            groups.append(combinational(cell, arcs, leakage[cell_name], areas[cell_name], slews, loads))
+            groups.append(combinational(cell, arcs, leakage[cell_name], areas[cell_name], slews, loads, limits[cell_name]))
         elif cell.outputs:
             groups.append(constant(cell, leakage[cell_name], areas[cell_name]))
         else:
@@ -141,9 +159,40 @@ def grid(table):
     return [[float(word) for word in plain(row).split(",")] for row in table.get("values") or []]
 
 
+def literals(text):
+    """{pin: level} of a when condition such as !A2&B1."""
+    found = {}
+    for word in filter(None, (part.strip() for part in text.split("&"))):
+        found[word.lstrip("!")] = not word.startswith("!")
+    return found
+
+
+def held_power(name, pins, logic, inputs):
+    """Faults of the inputs' own internal power: one group for every side state in which the input leaves
+    the output where it is, with that state as its when."""
+    found = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        wanted = []
+        for levels in itertools.product((False, True), repeat=len(others)):
+            state = dict(zip(others, levels))
+            if expression.evaluate(logic, {**state, pin: False}) == expression.evaluate(logic, {**state, pin: True}):
+                wanted.append(state)
+        groups = pins[pin].get_groups("internal_power")
+        given = [literals(plain(group.get("when", ""))) for group in groups]
+        for state in wanted:
+            if given.count(state) != 1:
+                found.append(f"{name}/{pin}: {given.count(state)} internal_power groups when {plain(when(state))}")
+        for group in groups:
+            if len(group.get_groups("rise_power")) != 1 or len(group.get_groups("fall_power")) != 1:
+                found.append(f"{name}/{pin}: an internal_power group without its rise_power and fall_power")
+    return found
+
+
 def faults(text, size=None):
     """What a Liberty text lacks: leakage in every input state, every arc's four tables and internal power on
-    every arc of every output that can switch, and the capacitances of every input. size is (rows, columns)."""
+    every arc of every output that can switch, the inputs' own internal power where they leave the output
+    where it is, and the capacitances of every input. size is (rows, columns)."""
     found = []
     try:
         library = liberty.parser.parse_liberty(text)
@@ -174,6 +223,14 @@ def faults(text, size=None):
             if not function:
                 found.append(f"{name}/{pin}: no function")
                 continue
+            if function in ("0", "1"):
+                continue
+            try:
+                logic = expression.load(function, sorted(set(re.findall(r"[A-Za-z_]\w*", function)) & set(inputs)))
+            except expression.ExpressionError as error:
+                found.append(f"{name}/{pin}: function {function!r} does not parse: {error}")
+                continue
+            found += held_power(name, pins, logic, sorted(expression.variables(logic)))
             for related in sorted(set(re.findall(r"[A-Za-z_]\w*", function)) & set(inputs)):
                 timings = [timing for timing in group.get_groups("timing") if plain(timing.get("related_pin")) == related]
                 powers = [power for power in group.get_groups("internal_power") if plain(power.get("related_pin")) == related]

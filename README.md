@@ -13,7 +13,7 @@ macros call the same procedures. Every number of the row is in `template/hv_row.
 
 ## Running
 
-    make signoff    # sets up .venv, builds every view and runs signoff on the library
+    make signoff    # sets up .venv, builds every view, characterises both corners and runs signoff
     make test       # sets up .venv, builds what the tests read, extracts, and runs the tests
 
 `.ci/run` runs both on a fresh virtual environment with an empty HOME.
@@ -77,8 +77,11 @@ once and single-threaded, on the netlists of `build/extracted/` and the kit's mo
 corner. Each session holds one instance of a cell for every input and every side state that lets the
 input switch the output, and one more instance a cell for leakage. The control script steps through
 the table points with `alterparam` and `reset`, and every figure comes back as a `voles NAME = VALUE`
-line. A measure that fails, a line that does not parse, a missing figure or an output that does not
-settle within 1% of its rail stops the run with the cell, arc and table point.
+line. A measure that fails, a line that does not parse, a missing figure, an ngspice error or an output
+that does not settle within 1% of its rail stops the run with the cell, arc and table point. Every
+transient runs with a 10 ps step limit, because ngspice's own step control overstates the output
+transition by up to a third at the slowest input ramps. The max_capacitance of each output is the least
+load at which one of its transitions reaches the 2.4 ns max_transition at that corner.
 
 | corner | process | VDD | temperature |
 |---|---|---|---|
@@ -91,8 +94,10 @@ transition and energy is the worst side state, so the timing groups carry no `wh
 is the energy drawn from VDD over the edge, less leakage and, on a rising output, less the load's
 C VDD^2. It can be slightly negative on a falling output at fast input edges, where the input's
 coupling returns charge to VDD, and the sum of the two edges is what signoff compares. Every input is
-the related pin of one internal_power group on the output that it switches; an input edge that leaves
-the output where it is (a side input holding it) is given no energy, as in the kit's own Liberty. Pin capacitance
+the related pin of one internal_power group on the output that it switches. An input edge that leaves
+the output where it is (a side input holding it) is simulated too, and the input pin carries one
+internal_power group for each such state, with the state as its `when`, against the input transition
+at 10 fF. Pin capacitance
 is the charge that the input draws over a whole edge, divided by VDD, at 75 ps and 10 fF. Leakage is
 given for every input state. The Verilog path delays are the cell_rise and cell_fall entries at
 75 ps and 10 fF of the typical Liberty, as each model's first lines state. The timed run is in

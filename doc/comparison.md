@@ -8,8 +8,8 @@ The worst delay is the greatest cell_rise or cell_fall over every arc. The input
 
 | cell | kit's cell | area (um2) | kit's area (um2) | ratio | worst delay (ps) | kit's worst delay (ps) | ratio | input capacitance (fF) | kit's input capacitance (fF) | ratio | energy per toggle (fJ) | kit's energy per toggle (fJ) | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hv_inv_1 | sg13g2_inv_1 | 6.653 | 5.443 | 1.22 | 105.8 | 67.1 | 1.58 | 3.16 | 2.87 | 1.10 | 10.90 | 1.61 | 6.75 |
-| hv_nand2_1 | sg13g2_nand2_1 | 11.088 | 7.258 | 1.53 | 128.2 | 93.8 | 1.37 | 4.38 | 2.98 | 1.47 | 24.45 | 2.96 | 8.27 |
-| hv_aoi21_1 | sg13g2_a21oi_1 | 15.523 | 9.072 | 1.71 | 139.6 | 129.6 | 1.08 | 5.38 | 3.05 | 1.76 | 45.66 | 4.59 | 9.95 |
+| hv_inv_1 | sg13g2_inv_1 | 6.653 | 5.443 | 1.22 | 105.7 | 67.1 | 1.58 | 3.16 | 2.87 | 1.10 | 10.93 | 1.61 | 6.77 |
+| hv_nand2_1 | sg13g2_nand2_1 | 11.088 | 7.258 | 1.53 | 128.2 | 93.8 | 1.37 | 4.39 | 2.98 | 1.47 | 24.49 | 2.96 | 8.28 |
+| hv_aoi21_1 | sg13g2_a21oi_1 | 15.523 | 9.072 | 1.71 | 139.6 | 129.6 | 1.08 | 5.39 | 3.05 | 1.77 | 45.74 | 4.59 | 9.97 |
 | hv_tie_1 | sg13g2_tiehi and sg13g2_tielo | 11.088 | 14.515 | 0.76 | - | - | - | - | - | - | - | - | - |
 | hv_tap_1 | the kit's Liberty has no tap cell | 2.218 | - | - | - | - | - | - | - | - | - | - | - |
