@@ -35,7 +35,9 @@ core by `time`), and ngspice-45.
 | slow_3p00V_125C | 195 s | 49 | 16 |
 | both at once, whole command | 196 s | | |
 
-The CI budget for characterisation is 10 minutes on 2 cores. The flip-flop's constraint bisections are
+The CI budget for characterisation is 10 minutes on 2 cores. In a whole `.ci/run` on a clean clone of
+this commit's parent, held to cores 0 and 1 by `taskset -c 0,1`, the sessions took 161 s and 171 s and
+the whole CI run 310 s. The flip-flop's constraint bisections are
 not part of this run, because the flip-flop is not built yet.
 
 hv_tie_1 draws no more than 1e-4 pW at either corner, because every device of it has its drain at
