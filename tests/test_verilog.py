@@ -117,13 +117,13 @@ def test_garbled_model_fails(case, edit, message):
 # garbled or missing Liberty
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(verilog.VerilogError, match="no Liberty"):
+    with pytest.raises(verilog.VerilogError, match="no such Liberty file"):
         verilog.read_liberty(tmp_path / "voles_hv_typ_3p30V_25C.lib")
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("cell (hv_nand2_1) {", "cell (hv_nand2_1) {{", "is not Liberty"),
-    ("library (voles_case_typ) {", "cell (voles_case_typ) {", "no library group"),
+    ("cell (hv_nand2_1) {", "cell (hv_nand2_1) {{", "not readable as Liberty"),
+    ("library (voles_case_typ) {", "cell (voles_case_typ) {", "not a named library"),
     ('time_unit : "1ns";', 'time_unit : "1ps";', "not in ns and pF"),
     ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", "not in ns and pF"),
 ])

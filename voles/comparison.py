@@ -3,15 +3,13 @@
 import argparse
 import bisect
 import collections
-import re
 import sys
 from pathlib import Path
 
-import liberty.parser
 import sympy
 from liberty.boolean_functions import parse_boolean_function
 
-from voles import lef, spice
+from voles import lef, liberty_view, spice
 from voles.liberty_view import plain
 from voles.template import ROOT
 
@@ -38,8 +36,6 @@ THRESHOLDS = {
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 
-PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
 Pair = collections.namedtuple("Pair", "ours kit timed")
 
 # hv_tie_1 drives both outputs, so it is set against the kit's two tie cells together, by area only
@@ -56,7 +52,7 @@ NO_TAP = "the kit's Liberty has no tap cell"
 Row = collections.namedtuple("Row", "ours kit area delay capacitance energy")
 
 
-class ComparisonError(RuntimeError):
+class ComparisonError(liberty_view.LibertyError):
     pass
 
 
@@ -85,58 +81,16 @@ def numbers(strings, where):
     return rows
 
 
-def scale(text, symbol, where):
-    """Seconds, volts or watts in one unit of a Liberty unit attribute such as 1ns or 100mV."""
-    match = re.fullmatch(rf"(\d+(?:\.\d*)?)\s*([munpf]?){symbol}", plain(text))
-    if not match or float(match[1]) <= 0:
-        raise ComparisonError(f"{where}: unit {plain(text)!r} is not one the comparison knows")
-    return float(match[1]) * PREFIXES[match[2]]
+class Library(liberty_view.Library):
+    error = ComparisonError
 
-
-class Library:
     def __init__(self, path):
-        self.path = Path(path)
-        if not self.path.is_file():
-            raise ComparisonError(f"{self.path}: no such Liberty file")
-        try:
-            self.group = liberty.parser.parse_liberty(self.path.read_text())
-        except liberty.parser.LibertyParserError as error:
-            raise ComparisonError(f"{self.path}: not readable as Liberty ({error})") from None
-        if self.group.group_name != "library" or not self.group.args:
-            raise ComparisonError(f"{self.path}: the top group is not a named library")
-
-        self.name = plain(self.group.args[0])
-        self.cells = {plain(cell.args[0]): cell for cell in self.group.get_groups("cell") if cell.args}
-        self.templates = {}
-        for kind in ("lu_table_template", "power_lut_template"):
-            for template in self.group.get_groups(kind):
-                self.templates[plain(template.args[0])] = template
-
-        self.time = scale(self.attribute("time_unit"), "s", f"{self.path}: time_unit")
-        self.voltage = scale(self.attribute("voltage_unit"), "V", f"{self.path}: voltage_unit")
-        self.leakage = scale(self.attribute("leakage_power_unit"), "W", f"{self.path}: leakage_power_unit")
+        super().__init__(path)
+        self.time = self.unit("time_unit", "s")
+        self.voltage = self.unit("voltage_unit", "V")
+        self.leakage = self.unit("leakage_power_unit", "W")
         self.capacitance = self.load_unit()
         self.energy = self.capacitance * self.voltage**2
-
-    def attribute(self, name):
-        found = self.group.get_attributes(name)
-        if len(found) != 1:
-            raise ComparisonError(f"{self.path}: {'no' if not found else 'more than one'} {name}")
-        return found[0]
-
-    def load_unit(self):
-        value = self.attribute("capacitive_load_unit")
-        where = f"{self.path}: capacitive_load_unit"
-        if not isinstance(value, list) or len(value) != 2:
-            raise ComparisonError(f"{where}: {value!r} is not (number, unit)")
-        units = {"pf": 1e-12, "ff": 1e-15}
-        unit = plain(value[1]).lower()
-        if unit not in units:
-            raise ComparisonError(f"{where}: unit {plain(value[1])!r} is not one the comparison knows")
-        amount = number(value[0], where)
-        if amount <= 0:
-            raise ComparisonError(f"{where}: {amount} is not a positive amount")
-        return amount * units[unit]
 
     def check_thresholds(self):
         """The delay and slew thresholds that give the datasheet point its meaning."""
@@ -145,11 +99,6 @@ class Library:
             if value != expected:
                 raise ComparisonError(
                     f"{self.path}: {name} is {value:g}, where the comparison needs {expected:g} in both libraries")
-
-    def cell(self, name):
-        if name not in self.cells:
-            raise ComparisonError(f"{self.path}: no cell {name}")
-        return self.cells[name]
 
 
 def pins(library, cell_name, direction):

@@ -15,9 +15,8 @@ import tomllib
 from pathlib import Path
 
 import klayout.lay
-import liberty.parser
 
-from voles import lef, library, spice
+from voles import lef, liberty_view, library, spice
 from voles.liberty_view import plain
 from voles.template import ROOT
 
@@ -67,8 +66,12 @@ LEAKAGE = "The leakage is the Liberty's cell_leakage_power, the mean over every 
 BOUNDING_BOX = "which takes in the NWell and ThickGateOx drawn beyond the outline"
 
 
-class DatasheetError(RuntimeError):
+class DatasheetError(liberty_view.LibertyError):
     pass
+
+
+class Liberty(liberty_view.Library):
+    error = DatasheetError
 
 
 @dataclasses.dataclass(frozen=True)
@@ -346,29 +349,17 @@ def check_input(run, root, path):
 
 def read_liberty(path):
     """{cell: (functions {pin: text}, pins {pin: (direction, fF or None)}, leakage in pW)} of a Liberty file."""
-    try:
-        group = liberty.parser.parse_liberty(Path(path).read_text())
-    except liberty.parser.LibertyParserError as error:
-        raise DatasheetError(f"{path}: not readable as Liberty ({error})") from None
-
-    units = group.get_attributes("capacitive_load_unit")
-    farads = {"pf": 1e-12, "ff": 1e-15}
-    if len(units) != 1 or not isinstance(units[0], list) or plain(units[0][1]).lower() not in farads:
-        raise DatasheetError(f"{path}: capacitive_load_unit is not (number, pf) or (number, ff)")
-    amount = number(plain(units[0][0]), f"{path}: capacitive_load_unit")
-    femtofarads = amount * farads[plain(units[0][1]).lower()] / 1e-15
-    watts = {"1pW": 1.0, "1nW": 1e3, "1uW": 1e6}
-    leakage_unit = [plain(value) for value in group.get_attributes("leakage_power_unit")]
-    if len(leakage_unit) != 1 or leakage_unit[0] not in watts:
-        raise DatasheetError(f"{path}: leakage_power_unit is not one of {', '.join(watts)}")
+    read = Liberty(path)
+    femtofarads = read.load_unit() / 1e-15
+    picowatts = read.unit("leakage_power_unit", "W") / 1e-12
 
     cells = {}
-    for cell in group.get_groups("cell"):
+    for cell in read.group.get_groups("cell"):
         name = plain(cell.args[0])
         where = f"{path}: {name}"
         if "cell_leakage_power" not in cell:
             raise DatasheetError(f"{where}: no cell_leakage_power")
-        leakage = number(plain(cell["cell_leakage_power"]), f"{where}, cell_leakage_power") * watts[leakage_unit[0]]
+        leakage = number(plain(cell["cell_leakage_power"]), f"{where}, cell_leakage_power") * picowatts
         functions, pins = {}, {}
         for pin in cell.get_groups("pin"):
             pin_name = plain(pin.args[0])

@@ -2,6 +2,7 @@
 
 import itertools
 import re
+from pathlib import Path
 
 import liberty.parser
 from liberty.types import Attribute, EscapedString, Group
@@ -152,6 +153,76 @@ def write(corner, cells, arcs, leakage, areas, slews, loads, limits):
 def plain(value):
     """An attribute's text without its quotes."""
     return str(getattr(value, "value", value)).strip().strip('"').strip()
+
+
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FARADS = {"pf": 1e-12, "ff": 1e-15}
+
+
+class LibertyError(ValueError):
+    pass
+
+
+class Library:
+    """A Liberty file read whole. Its units are read when asked, in seconds, volts, watts and farads.
+    A reader sets error to its own exception class."""
+    error = LibertyError
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise self.error(f"{self.path}: no such Liberty file")
+        try:
+            self.group = liberty.parser.parse_liberty(self.path.read_text())
+        except liberty.parser.LibertyParserError as error:
+            raise self.error(f"{self.path}: not readable as Liberty ({error})") from None
+        if self.group.group_name != "library" or not self.group.args:
+            raise self.error(f"{self.path}: the top group is not a named library")
+        self.name = plain(self.group.args[0])
+        self.cells = {plain(cell.args[0]): cell for cell in self.group.get_groups("cell") if cell.args}
+        self.templates = {}
+        for kind in ("lu_table_template", "power_lut_template"):
+            for template in self.group.get_groups(kind):
+                self.templates[plain(template.args[0])] = template
+
+    def number(self, value, where):
+        try:
+            return float(plain(value))
+        except ValueError:
+            raise self.error(f"{where}: {value!r} is not a number") from None
+
+    def attribute(self, name):
+        found = self.group.get_attributes(name)
+        if len(found) != 1:
+            raise self.error(f"{self.path}: {'no' if not found else 'more than one'} {name}")
+        return found[0]
+
+    def unit(self, name, symbol):
+        """One unit of an attribute such as time_unit "1ns", in seconds, volts or watts."""
+        text = plain(self.attribute(name))
+        match = re.fullmatch(rf"(\d+(?:\.\d*)?)\s*([munpf]?){symbol}", text)
+        if not match or float(match[1]) <= 0:
+            raise self.error(f"{self.path}: {name}: unit {text!r} is not one that is known")
+        return float(match[1]) * PREFIXES[match[2]]
+
+    def load_unit(self):
+        """capacitive_load_unit in farads."""
+        value = self.attribute("capacitive_load_unit")
+        where = f"{self.path}: capacitive_load_unit"
+        if not isinstance(value, list) or len(value) != 2:
+            raise self.error(f"{where}: {value!r} is not (number, unit)")
+        unit = plain(value[1]).lower()
+        if unit not in FARADS:
+            raise self.error(f"{where}: unit {plain(value[1])!r} is not one that is known")
+        amount = self.number(value[0], where)
+        if amount <= 0:
+            raise self.error(f"{where}: {amount} is not a positive amount")
+        return amount * FARADS[unit]
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise self.error(f"{self.path}: no cell {name}")
+        return self.cells[name]
 
 
 def grid(table):
