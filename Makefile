@@ -11,7 +11,7 @@ SOURCES := cells/library.yaml template/hv_row.yaml $(wildcard voles/*.py) $(wild
 CELLS = $(shell $(PYTHON) -m voles.cli cells)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup views gds lef verilog extract lib docs test signoff clean
+.PHONY: all setup views gds lef verilog extract lib block docs test signoff clean
 
 all: build/views/.made gds lef verilog
 
@@ -65,15 +65,42 @@ views: build/views/.made
 	$(MAKE) verilog
 	$(PYTHON) -m voles.cli install verilog
 
+# the routed interlock block, from the committed LEF and typical Liberty and the cells' GDS
+BLOCK := build/block
+TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+CORNERS := typ_3p30V_25C slow_3p00V_125C
+
+$(BLOCK)/interlock.v: block/interlock.v block/synth.tcl lib/voles_hv_typ_3p30V_25C.lib
+	@mkdir -p $(BLOCK)
+	TMPDIR=/tmp yosys -q -l $(BLOCK)/synth.log -c block/synth.tcl
+
+$(BLOCK)/final.odb: $(BLOCK)/interlock.v block/flow.tcl $(wildcard lef/*.lef)
+	openroad -exit -no_init -threads 1 block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }
+
+$(BLOCK)/final.gds: $(BLOCK)/final.odb block/stream.py gds
+	$(PYTHON) block/stream.py $(BLOCK)/final.def --lef $(TECH_LEF) lef/voles_hv_site.lef $(filter-out lef/voles_hv_site.lef,$(wildcard lef/*.lef)) --gds $(GDS) -o $@
+
+$(BLOCK)/final.spef: $(BLOCK)/final.odb block/extract.tcl
+	openroad -exit -no_init -threads 1 block/extract.tcl > $(BLOCK)/extract.log 2>&1 || { tail -30 $(BLOCK)/extract.log; exit 1; }
+
+$(BLOCK)/timing_%.rpt: $(BLOCK)/final.spef block/timing.tcl block/interlock.sdc lib/voles_hv_%.lib
+	CORNER=$* sta -exit -no_init block/timing.tcl > $(BLOCK)/timing_$*.log 2>&1 || { cat $(BLOCK)/timing_$*.log; exit 1; }
+
+# latchup is the project's own check of rules LU.a and LU.b, which the kit's main deck does not run
+block: $(BLOCK)/final.gds $(CORNERS:%=$(BLOCK)/timing_%.rpt)
+	$(PYTHON) block/latchup.py $(BLOCK)/final.gds
+	$(PYTHON) block/timing.py --write $(BLOCK)/timing.md
+
 # the comparison reads the committed Liberty, the datasheets the last signoff run
-docs: $(VENV)/.installed
+docs: $(VENV)/.installed block
 	$(PYTHON) -m voles.comparison
 	$(PYTHON) -m voles.datasheet
+	cp $(BLOCK)/timing.md block/timing.md
 
-test: all extract
+test: all extract block
 	$(PYTHON) -m pytest -q tests
 
-signoff: all lib
+signoff: all lib block
 	$(SIGNOFF) run signoff/voles.toml
 
 clean:

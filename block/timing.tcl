@@ -1,0 +1,15 @@
+# sta -exit -no_init block/timing.tcl with CORNER set, from the project's root, after block/extract.tcl
+
+set corner $::env(CORNER)
+set out build/block
+set report $out/timing_$corner.rpt
+
+read_liberty lib/voles_hv_$corner.lib
+read_verilog $out/final.v
+link_design interlock
+read_spef $out/final.spef
+read_sdc block/interlock.sdc
+
+report_parasitic_annotation -report_unannotated > $report
+report_checks -path_delay max -fields {slew cap input_pins} -digits 4 -group_path_count 1 >> $report
+report_checks -path_delay min -fields {slew cap input_pins} -digits 4 -group_path_count 1 >> $report

@@ -1,0 +1,205 @@
+import bisect
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from voles.liberty_view import Library, grid, plain
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "build/block"
+CASES = ROOT / "tests/cases/timing"
+
+spec = importlib.util.spec_from_file_location("block_timing", ROOT / "block/timing.py")
+timing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(timing)
+
+
+def report_text():
+    return (CASES / "interlock_typ.rpt").read_text()
+
+
+# parser
+
+def test_case_report_reads():
+    report = timing.parse(report_text())
+    worst = report.path("max")
+    assert (worst.start, worst.end) == ("EN", "LS_ON[0]")
+    assert worst.arrival == pytest.approx(0.5937)
+    assert worst.slack == pytest.approx(9.4064)
+    assert report.path("min").arrival == pytest.approx(0.1532)
+    assert [pin for _, pin, _, _ in worst.stages()][:3] == ["EN", "_36_/A", "_36_/Y"]
+    assert report.unannotated == ["VDD", "VSS", "_37_/L_LO", "_38_/L_HI"]
+
+
+def test_row_columns():
+    worst = timing.parse(report_text()).path("max")
+    edge, pin, cell, row = worst.stages()[2]
+    assert (edge, pin, cell) == ("^", "_36_/Y", "hv_nand2_1")
+    assert (row.cap, row.slew, row.delay, row.time) == (0.0227, 0.2405, 0.2112, 0.2113)
+    edge, pin, cell, row = worst.stages()[1]
+    assert row.cap is None and row.slew == 0.0752
+
+
+@pytest.mark.parametrize("cut", ["Found 4 unannotated drivers.", "Found 0 partially unannotated drivers."])
+def test_missing_annotation_section_fails(cut):
+    text = report_text()
+    if cut.startswith("Found 4"):
+        text = text.replace(cut + "\n VDD\n VSS\n _37_/L_LO\n _38_/L_HI\n", "")
+    else:
+        text = text.replace(cut + "\n", "")
+    with pytest.raises(timing.TimingError, match="no section"):
+        timing.parse(text)
+
+
+def test_missing_arrival_fails():
+    text = report_text().replace("data arrival time", "data arival time", 1)
+    with pytest.raises(timing.TimingError, match="unparsed row"):
+        timing.parse(text)
+
+
+def test_missing_path_fails():
+    text = report_text()
+    text = text[:text.index("Startpoint:")]
+    with pytest.raises(timing.TimingError, match="no path"):
+        timing.parse(text)
+
+
+def test_missing_min_path_fails():
+    text = report_text()
+    second = text.index("Startpoint:", text.index("Startpoint:") + 1)
+    report = timing.parse(text[:second])
+    with pytest.raises(timing.TimingError, match="0 paths of type min"):
+        report.path("min")
+
+
+def test_unparsed_line_fails():
+    text = report_text().replace("Path Group: virtual", "Path Group: virtual\nsomething else", 1)
+    with pytest.raises(timing.TimingError, match="unparsed"):
+        timing.parse(text)
+
+
+def test_stray_line_between_paths_fails():
+    text = report_text() + "\nWarning: 3 paths were not reported\n"
+    with pytest.raises(timing.TimingError, match="unparsed line"):
+        timing.parse(text)
+
+
+def test_garbled_number_fails():
+    text = report_text().replace("0.2112", "0.2x12", 1)
+    with pytest.raises(timing.TimingError, match="not a number"):
+        timing.parse(text)
+
+
+def test_truncated_report_fails():
+    text = report_text()
+    text = text[:text.index("Path Type: max")]
+    with pytest.raises(timing.TimingError):
+        timing.parse(text)
+
+
+def test_empty_report_fails():
+    with pytest.raises(timing.TimingError):
+        timing.parse("")
+
+
+# annotation
+
+def test_unannotated_tie_output_and_supplies_pass():
+    report = timing.parse(report_text())
+    timing.check_annotation(report, "hv_tie_1 _37_ (.L_HI(REV[1]));\nhv_tie_1 _38_ (.L_LO(REV[0]));\n")
+
+
+def test_unannotated_logic_driver_fails():
+    report = timing.parse(report_text())
+    with pytest.raises(timing.TimingError, match="_37_/L_LO"):
+        timing.check_annotation(report, "hv_tie_1 _38_ (.L_LO(REV[0]));\n")
+
+
+def test_partially_unannotated_driver_fails():
+    text = report_text().replace("Found 0 partially unannotated drivers.",
+                                 "Found 1 partially unannotated drivers.\n _36_/Y")
+    report = timing.parse(text)
+    with pytest.raises(timing.TimingError, match="_36_/Y"):
+        timing.check_annotation(report, "hv_tie_1 _37_ (.L_HI(REV[1]));\nhv_tie_1 _38_ (.L_LO(REV[0]));\n")
+
+
+# hand sum along the worst path
+
+def axis(table, name):
+    return [[float(word) for word in plain(row).split(",")] for row in table.get(name) or []]
+
+
+def lookup(table, slew, load):
+    """Bilinear interpolation of a 7 by 7 table at (input slew, load), both in the Liberty's units."""
+    first, second = (sum(grid_rows, []) for grid_rows in (axis(table, "index_1"), axis(table, "index_2")))
+    values = grid(table)
+
+    def bracket(axis, value):
+        index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    row, u = bracket(first, slew)
+    column, v = bracket(second, load)
+    return ((1 - u) * (1 - v) * values[row][column] + (1 - u) * v * values[row][column + 1]
+            + u * (1 - v) * values[row + 1][column] + u * v * values[row + 1][column + 1])
+
+
+def arc(library, cell, output, related):
+    pin = next(group for group in library.cell(cell).get_groups("pin") if plain(group.args[0]) == output)
+    found = [group for group in pin.get_groups("timing") if plain(group["related_pin"]) == related]
+    assert len(found) == 1, f"{cell} {related} to {output}"
+    return found[0]
+
+
+def hand_sum(report, library, input_slew):
+    """The path's delay from the Liberty tables alone, each stage's input slew being the transition that the
+    stage before gives, and each edge following from the timing senses. Only the loads come from the report."""
+    stages = report.path("max").stages()
+    edge = stages[0][0]
+    slew = input_slew
+    total = 0.0
+    for (in_edge, in_pin, cell, _), (out_edge, out_pin, out_cell, out_row) in zip(stages[1::2], stages[2::2]):
+        if cell in ("in", "out"):
+            break
+        instance, related = in_pin.rsplit("/", 1)
+        assert out_cell == cell and out_pin.startswith(instance + "/")
+        group = arc(library, cell, out_pin.rsplit("/", 1)[1], related)
+        sense = plain(group["timing_sense"])
+        assert sense in ("positive_unate", "negative_unate")
+        edge = edge if sense == "positive_unate" else ("v" if edge == "^" else "^")
+        assert out_edge == edge, f"{out_pin}: the report gives {out_edge}, the timing sense {edge}"
+        rise = edge == "^"
+        total += lookup(group.get_groups("cell_rise" if rise else "cell_fall")[0], slew, out_row.cap)
+        slew = lookup(group.get_groups("rise_transition" if rise else "fall_transition")[0], slew, out_row.cap)
+    return total
+
+
+@pytest.mark.parametrize("corner", timing.CORNERS)
+def test_worst_delay_against_hand_sum(corner):
+    path = BLOCK / f"timing_{corner}.rpt"
+    assert path.is_file(), f"{path} is missing: run make block"
+    report = timing.parse(path.read_text())
+    library = Library(ROOT / f"lib/voles_hv_{corner}.lib")
+    total = hand_sum(report, library, 0.075)
+    assert total == pytest.approx(report.path("max").arrival, rel=0.02)
+
+
+def test_hand_sum_catches_a_swapped_edge():
+    report = timing.parse(report_text())
+    library = Library(ROOT / "lib/voles_hv_typ_3p30V_25C.lib")
+    worst = report.path("max")
+    first = worst.rows.index(worst.stages()[0][3])
+    worst.rows[first].description = worst.rows[first].description.replace("v ", "^ ", 1)
+    with pytest.raises(AssertionError, match="timing sense"):
+        hand_sum(report, library, 0.075)
+
+
+def test_lookup_at_a_grid_point_and_between():
+    library = Library(ROOT / "lib/voles_hv_typ_3p30V_25C.lib")
+    table = arc(library, "hv_inv_1", "Y", "A").get_groups("cell_fall")[0]
+    values = grid(table)
+    assert lookup(table, 0.075, 0.01) == pytest.approx(values[1][2])
+    middle = lookup(table, 0.1125, 0.015)
+    corners = [values[1][2], values[1][3], values[2][2], values[2][3]]
+    assert middle == pytest.approx(sum(corners) / 4)
