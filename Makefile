@@ -77,8 +77,8 @@ $(BLOCK)/interlock.v: block/interlock.v block/synth.tcl lib/voles_hv_typ_3p30V_2
 $(BLOCK)/final.odb: $(BLOCK)/interlock.v block/flow.tcl $(wildcard lef/*.lef)
 	openroad -exit -no_init -threads 1 block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }
 
-$(BLOCK)/final.gds: $(BLOCK)/final.odb block/stream.py gds
-	$(PYTHON) block/stream.py $(BLOCK)/final.def --lef $(TECH_LEF) lef/voles_hv_site.lef $(filter-out lef/voles_hv_site.lef,$(wildcard lef/*.lef)) --gds $(GDS) -o $@
+$(BLOCK)/%.gds: $(BLOCK)/final.odb block/stream.py gds
+	$(PYTHON) block/stream.py $(BLOCK)/$*.def --lef $(TECH_LEF) lef/voles_hv_site.lef $(filter-out lef/voles_hv_site.lef,$(wildcard lef/*.lef)) --gds $(GDS) -o $@
 
 $(BLOCK)/final.spef: $(BLOCK)/final.odb block/extract.tcl
 	openroad -exit -no_init -threads 1 block/extract.tcl > $(BLOCK)/extract.log 2>&1 || { tail -30 $(BLOCK)/extract.log; exit 1; }
@@ -86,7 +86,7 @@ $(BLOCK)/final.spef: $(BLOCK)/final.odb block/extract.tcl
 $(BLOCK)/timing_%.rpt: $(BLOCK)/final.spef block/timing.tcl block/interlock.sdc lib/voles_hv_%.lib
 	CORNER=$* sta -exit -no_init block/timing.tcl > $(BLOCK)/timing_$*.log 2>&1 || { cat $(BLOCK)/timing_$*.log; exit 1; }
 
-# latchup is the project's own check of rules LU.a and LU.b, which the kit's main deck does not run
+# latchup is the project's own measure of rules LU.a and LU.b on the routed GDS
 block: $(BLOCK)/final.gds $(CORNERS:%=$(BLOCK)/timing_%.rpt)
 	$(PYTHON) block/latchup.py $(BLOCK)/final.gds
 	$(PYTHON) block/timing.py --write $(BLOCK)/timing.md

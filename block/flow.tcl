@@ -19,7 +19,8 @@ read_verilog $out/interlock.v
 link_design interlock
 
 # floorplan and tracks
-initialize_floorplan -site $site -utilization 40 -aspect_ratio 1 -core_space $margin
+# rows longer than the 36 um tap pitch, so that every row gets a tap of its own between its ends
+initialize_floorplan -site $site -utilization 30 -aspect_ratio 0.5 -core_space $margin
 make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.42
@@ -37,7 +38,7 @@ global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins Metal2
 add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
-add_pdn_stripe -grid grid -layer Metal2 -width 0.20 -pitch 20.16 -offset 10.08 -spacing 9.88
+add_pdn_stripe -grid grid -layer Metal2 -width 0.20 -pitch 20.16 -offset 10.32 -spacing 9.88
 add_pdn_connect -grid grid -layers {Metal1 Metal2}
 pdngen
 
@@ -49,6 +50,7 @@ global_placement -density 0.6
 detailed_placement
 optimize_mirroring
 check_placement -verbose
+
 filler_placement $tap
 check_placement -verbose
 

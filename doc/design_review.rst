@@ -24,17 +24,19 @@ First review of the plan
      - blocker
      - ThickGateOx and NWell reach 0.30 um and 0.31 um beyond all four edges of every row cell
        (template ``well``). hv_tap_1 stays one site wide and serves as end cap and filler.
-     - signoff drc on every cell and abutment of every pair; routed waits for the block
-       (``voles:routed``).
+     - signoff drc on every cell and abutment of every pair; signoff routed on the interlock block,
+       whose rows end in hv_tap_1.
    * - R2
      - ``tapcell -distance`` is a checkerboard pitch: a 60 um core with 36 got taps only at 36 um and
-       none in odd rows, so diffusion lay over 20 um from a tie (LU.b), and the kit's main deck does
-       not run the LU rules.
+       none in odd rows, so diffusion lay over 20 um from a tie (LU.b). The kit's main deck runs LU.b
+       only as a test that each NMOS diffusion touches the grown ties, and LU.a only in its maximal
+       deck (B4 below).
      - blocker
      - hv_tap_1 as the end cap of every row and ``tapcell -distance 18`` (template ``tap``), and an
        own check of the worst diffusion-to-tie distance on the routed GDS.
-     - not built: block/latchup.py and tests/test_latchup.py come with the block
-       (``project:check:latchup``).
+     - block/latchup.py on the routed block in every ``make block``; tests/test_latchup.py;
+       tests/test_block.py (every row ends in taps and holds one of tapcell's own, and the taps alone,
+       with the fill stripped of its ties, keep every diffusion within 20 um).
    * - R3
      - The aoi21 swap fault, rebuilt by ``make``, stopped at ``signoff extract``, which refuses a
        layout that does not match its schematic, so the fault crashed instead of being caught.
@@ -183,8 +185,8 @@ the rails at every corner, with at most 2 nA from VDD.
        Contrary to the plan, the kit's main deck does run LU.b.
      - major
      - Every row ends in hv_tap_1, as the template and the README state; no side is bare.
-     - signoff drc, which places every cell between taps, and abutment, whose rows end in taps; the
-       routed block's row ends wait for the block (``voles:routed``).
+     - signoff drc, which places every cell between taps, and abutment, whose rows end in taps; signoff
+       routed and tests/test_block.py on the interlock block's row ends.
    * - D2
      - P+ that starts at 2.62 with a 0.155 um margin lies 0.179 um, in the Euclidean metric, from the
        corner of the tap's pSD opening at (0, 2.53). The kit's deck measures pSD.c by projection and
@@ -319,3 +321,80 @@ built a copy of the project with one more cell. Every finding below was fixed or
      - The deck prints a marker before every transient, and an ngspice error names the point in which it
        came.
      - tests/test_characterize.py.
+
+Review of the block
+-------------------
+
+The interlock block (four channels of inv, nand2, aoi21 and tie cells, in place of the dead-time
+generator, which needs the flip-flop) and its flow, streaming, latch-up check and timing were put to one
+reviewer who had the plan, the change and the work order. The reviewer ran Yosys, OpenROAD, KLayout
+(the kit's main and maximal decks), OpenRCX and OpenSTA on a copy of the planned block, and read
+signoff's routed check. Each finding was then checked against the built block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - ``abc -liberty`` with Yosys's default script crashes in ``&nf`` on a library with no buffer
+       ("ABC failed with status B"), so synthesis stops.
+     - blocker
+     - block/synth.tcl runs abc with a script that ends in the older ``map`` until hv_buf_2 exists.
+     - ``make block`` in CI; tests/test_block.py (every row cell is in the netlist).
+   * - B2
+     - Without the Liberty read first, the RTL's instance of hv_aoi21_1 is an unknown module, and abc never
+       picks hv_aoi21_1 for this logic.
+     - major
+     - ``read_liberty -lib`` comes first. Each channel's permit is one hv_aoi21_1 whose output drives
+       both gate commands, so no pass can remove it.
+     - tests/test_block.py (every row cell is in the netlist); signoff routed (uses every row cell).
+   * - B3
+     - Constraints with an input delay and no output delay leave every path unconstrained, and OpenSTA
+       prints "No paths found".
+     - major
+     - block/interlock.sdc sets both delays on a virtual clock.
+     - tests/test_timing.py (a report with no path fails, and the worst path is summed by hand from the
+       Liberty within 2%).
+   * - B4
+     - The plan said that the kit's decks do not run LU.a and LU.b. The main deck runs LU.b, but flags
+       only an NMOS diffusion that does not touch the ties grown by 20 um. LU.a is in the maximal deck,
+       which grows the ties inside the NWell.
+     - minor
+     - The documents say so. block/latchup.py stays for its worst-distance figure and its test of every
+       portion of a diffusion. Its distance is a straight line, not a path inside the well; the two differ
+       only where a well has a notch, which the rows of this library do not draw.
+     - tests/test_latchup.py; the README's section on the block.
+   * - B5
+     - The fill is hv_tap_1, so the routed block has a tie in every gap (worst distance about 4 um) and
+       the latch-up check judges nothing of the tap pitch. Rows of 31 um were shorter than the 36 um
+       pitch, and odd rows got no tap of tapcell's.
+     - minor
+     - The core is 45 um wide (aspect ratio 0.5), so every row holds one of tapcell's own taps. A test
+       replaces the fill with a copy of the tap that has no Activ and measures the taps alone (9.4 um
+       in the run of this change).
+     - tests/test_block.py.
+   * - B6
+     - A strap pitch of 20 um is no multiple of the 0.48 um Metal2 pitch, and pdngen counts the offset
+       from the core edge, so straps sat 0.04 um to 0.2 um off the Metal2 tracks.
+     - minor
+     - Pitch 20.16 um and offset 10.32 um from the core edge, which sits on a site boundary, put every
+       strap's centre on a track.
+     - tests/test_block.py (every strap on a track and no wider than 0.25 um).
+   * - B7
+     - VDD and VSS had no block pins, so the block could not be fed from outside and LVS would not see
+       them as ports.
+     - minor
+     - ``define_pdn_grid -pins Metal2`` makes the straps the supply pins.
+     - tests/test_stream.py (VDD and VSS are labelled in the GDS); signoff routed lvs.
+   * - B8
+     - A hand sum at the datasheet's 75 ps and 10 fF is 468 ps against 704 ps from OpenSTA, because the
+       enable's driver carries eight inputs, so a band wide enough for it would pass a 1.5 times error.
+     - minor
+     - The hand sum looks each stage up at the load that OpenSTA reports and at the transition of the
+       stage before, from the Liberty alone, and holds the edges to the timing senses.
+     - tests/test_timing.py (within 2%; a swapped edge fails).

@@ -120,9 +120,41 @@ the charge drawn. Magic's extraction of the tap holds only the capacitance of it
 junctions, so the bench shows that the layout adds no conducting path between VDD and VSS and what it
 adds to the rails' capacitance. The current is bound at 0.1 pA at both corners, a fiftieth of the
 static leakage of hv_inv_1 at the slow corner with its input low (5.2 pA), so that a path through a
-tap could not hide among the leakage of the cells. The tap's ties to the wells can only be judged in a
-placed row, by the LVS of signoff's routed check, which compares every transistor's body, and the
-routed block is not built yet.
+tap could not hide among the leakage of the cells. The tap's ties to the wells are judged in the
+routed block, by the LVS of signoff's routed check, which compares every transistor's body.
+
+## Routed block
+
+`make block` builds the cross-conduction interlock of a four-channel half-bridge gate driver in
+`build/block/` and times it. An output is on only while its own input is high, the other input of its
+channel is low, EN is high and FAULT_N is high.
+
+| port | direction | function |
+|---|---|---|
+| HS_IN[3:0], LS_IN[3:0] | input | high-side and low-side requests of each channel |
+| EN, FAULT_N | input | enable, and the active-low fault of the driver |
+| HS_ON[3:0], LS_ON[3:0] | output | the gate commands |
+| STATUS[3:0] | output | high while both requests of a channel are high at once |
+| REV[1:0] | output | die revision, 2'b10 |
+
+Each channel's permit, !((HS_IN & LS_IN) | !(EN & FAULT_N)), is one hv_aoi21_1 instantiated in
+`block/interlock.v`, because abc does not find that form. The revision gives hv_tie_1 both of its
+outputs through Yosys's hilomap. The library has no buffer yet, and abc's default mapper needs one, so
+`block/synth.tcl` maps with abc's older `map`.
+
+`block/flow.tcl` (OpenROAD) places the 31 cells in four rows of voles_hv_site, 45 um long, at 30%
+utilisation. It makes the template's tracks, puts hv_tap_1 at both ends of every row and every 36 um
+by `tapcell -distance 18`, draws Metal1 rails with 0.20 um Metal2 straps on Metal2 tracks, places, fills every gap
+with hv_tap_1 and routes on Metal2 to Metal5. It stops if the router leaves a violation or
+`check_antennas` finds one. `block/stream.py` writes the GDS from the routed DEF with the kit's layer map
+and each cell's own GDS, which signoff's routed check judges with the kit's DRC deck and LVS.
+
+`block/latchup.py` measures the worst distance from any P+ Activ in NWell to a contacted NWell tie of the
+same well, and from any N+ Activ to a contacted substrate tie, against the 20 um of rules LU.a and
+LU.b (SG13G2 Layout Rules, section 7.2.2). The kit's main deck runs LU.b only as a test that each NMOS
+diffusion touches the grown ties, and LU.a only in its maximal deck. OpenRCX extracts the
+parasitics with the kit's nominal rules, OpenSTA times the block at both corners with 75 ps input slews
+and 10 fF output loads, and `make docs` copies the result to `block/timing.md`.
 
 ## Row
 
@@ -140,5 +172,5 @@ worth knowing when a cell is drawn without the generator.
 ## Tools
 
 KLayout 0.30 with its Python module, Magic and Netgen (through signoff), ngspice 45 with the kit's
-models, Icarus Verilog, Python 3.11 with PyYAML, liberty-parser, SymPy and pytest, and `signoff`. The kit is read from
+models, Icarus Verilog, Yosys, OpenROAD with OpenRCX, OpenSTA, Python 3.11 with PyYAML, liberty-parser, SymPy and pytest, and `signoff`. The kit is read from
 `$PDK_ROOT/ihp-sg13g2`.

@@ -6,22 +6,22 @@ The routed interlock block (block/interlock.v, four channels) is timed by OpenST
 
 | corner | worst input-to-output delay (ns) | path | shortest (ns) | path |
 |---|---|---|---|---|
-| typ_3p30V_25C | 0.594 | EN to LS_ON[0] | 0.153 | HS_IN[0] to HS_ON[0] |
-| slow_3p00V_125C | 0.876 | EN to LS_ON[0] | 0.232 | HS_IN[0] to HS_ON[0] |
+| typ_3p30V_25C | 0.593 | EN to HS_ON[3] | 0.153 | LS_IN[1] to STATUS[1] |
+| slow_3p00V_125C | 0.874 | EN to HS_ON[0] | 0.228 | LS_IN[1] to STATUS[1] |
 
 The worst path at slow_3p00V_125C, stage by stage:
 
 | pin | cell | edge | load (fF) | slew (ps) | delay (ps) |
 |---|---|---|---|---|---|
-| EN | in | fall | 5.3 | 75.0 | 0.0 |
-| _36_/A | hv_nand2_1 | fall |  | 75.2 | 0.1 |
-| _36_/Y | hv_nand2_1 | rise | 21.8 | 366.7 | 307.9 |
-| channel[0].gate/B1 | hv_aoi21_1 | rise |  | 366.7 | 0.9 |
-| channel[0].gate/Y | hv_aoi21_1 | fall | 9.7 | 205.9 | 247.0 |
-| _22_/B | hv_nand2_1 | fall |  | 205.9 | 0.5 |
-| _22_/Y | hv_nand2_1 | rise | 4.5 | 117.1 | 146.5 |
-| _23_/A | hv_inv_1 | rise |  | 117.1 | 0.3 |
-| _23_/Y | hv_inv_1 | fall | 12.4 | 168.8 | 171.8 |
-| LS_ON[0] | out | fall |  | 168.8 | 0.8 |
+| EN | in | fall | 4.8 | 75.0 | 0.0 |
+| _36_/A | hv_nand2_1 | fall |  | 75.1 | 0.1 |
+| _36_/Y | hv_nand2_1 | rise | 22.4 | 374.8 | 313.3 |
+| channel[0].gate/B1 | hv_aoi21_1 | rise |  | 374.8 | 1.3 |
+| channel[0].gate/Y | hv_aoi21_1 | fall | 9.5 | 205.7 | 246.4 |
+| _28_/B | hv_nand2_1 | fall |  | 205.7 | 0.6 |
+| _28_/Y | hv_nand2_1 | rise | 4.6 | 118.0 | 147.4 |
+| _29_/A | hv_inv_1 | rise |  | 118.0 | 0.3 |
+| _29_/Y | hv_inv_1 | fall | 11.5 | 158.4 | 164.7 |
+| HS_ON[0] | out | fall |  | 158.4 | 0.3 |
 
-Run: `make block` on 2026-12-20 01:24 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest d889bad9b71b (netlist, parasitics and both Liberty files).
+Run: `make block` on 2026-12-20 01:31 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest e2ba951baa33 (netlist, parasitics and both Liberty files).
