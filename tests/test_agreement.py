@@ -1,8 +1,10 @@
 """The switch-level evaluator, the expression and the Icarus model agree on every cell."""
 
+import re
+
 import pytest
 
-from voles import agreement, expression, library, switch
+from voles import agreement, expression, library, switch, verilog
 from voles.template import ROOT
 
 CELLS = library.read()
@@ -69,3 +71,71 @@ def test_constant_outputs(name, tmp_path):
     wrong = [f"{name} {port}: library {level}, switch {found[port]}, icarus {simulated[port]}"
              for port, level in wanted.items() if found[port] != level or simulated[port] != level]
     assert not wrong, "\n".join(wrong)
+
+
+# the flip-flop's sequence
+
+FLOP = library.Flop(clock="CLK", data="D", clear="RESET_B", q="Q", q_n="Q_N")
+SEQUENCE = ROOT / "tests" / "cases" / "sequences" / "hv_dfrbp_1.txt"
+
+
+def test_flop_sequence_agrees(tmp_path):
+    sequence = agreement.read_sequence(SEQUENCE)
+    netlist = switch.read_cdl((ROOT / "cells" / "hv_dfrbp_1.cdl").read_text(), "hv_dfrbp_1")
+    found = switch.evaluate_sequence(netlist, [step.vector for step in sequence.steps])
+    source = tmp_path / "hv_dfrbp_1.v"
+    source.write_text(verilog.flop("hv_dfrbp_1", FLOP.clock, FLOP.data, FLOP.clear, FLOP.q, FLOP.q_n))
+    simulated = agreement.simulate_sequence(source, "hv_dfrbp_1", sequence, [FLOP.q, FLOP.q_n], tmp_path)
+    assert len(found) == len(simulated) == len(sequence.steps)
+
+    wrong = []
+    first = sequence.judged[0]
+    for number, (step, values, levels) in enumerate(zip(sequence.steps, found, simulated)):
+        outputs = (values[FLOP.q], values[FLOP.q_n])
+        wanted = (step.expected, "1" if step.expected == "0" else "0")
+        if number >= first and not outputs == (levels[FLOP.q], levels[FLOP.q_n]) == wanted:
+            wrong.append(f"step {number} ({step.name}): expected Q, Q_N {wanted}, switch {outputs}, "
+                         f"icarus {(levels[FLOP.q], levels[FLOP.q_n])}")
+    assert not wrong, "\n".join(wrong)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("CLK D RESET_B  Q  step", "CLK D RESET_B  Q", "is not INPUT... OUTPUT step"),
+    ("CLK D RESET_B  Q  step", "CLK D D  Q  step", "is not INPUT... OUTPUT step"),
+    ("1   1 0        0  reset with CLK high\n", "1   1 0        0\n", "a step name"),
+    ("1   1 0        0  reset with CLK high\n", "1   2 0        0  reset with CLK high\n", "not all 0 or 1"),
+    ("1   1 0        0  reset with CLK high\n", "1   1 0        x  reset with CLK high\n", "'x' is not 0, 1 or -"),
+    ("1   1 0        0  reset held with CLK high\n", "1   1 0        -  reset held with CLK high\n",
+     "only steps before the first judged one"),
+])
+def test_garbled_sequence_fails(tmp_path, old, new, message):
+    text = SEQUENCE.read_text()
+    assert old in text
+    path = tmp_path / "sequence.txt"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(agreement.SequenceError, match=re.escape(message)):
+        agreement.read_sequence(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no header"),
+    ("CLK D RESET_B Q step\n", "no steps"),
+    ("CLK D RESET_B Q step\n0 1 1 - power-up\n", "no step is judged"),
+])
+def test_empty_sequence_fails(tmp_path, text, message):
+    path = tmp_path / "sequence.txt"
+    path.write_text(text)
+    with pytest.raises(agreement.SequenceError, match=message):
+        agreement.read_sequence(path)
+
+
+def test_missing_sequence_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        agreement.read_sequence(tmp_path / "hv_dfrbp_1.txt")
+
+
+@pytest.mark.parametrize("printed", ["row 0 1 0\nrow 1 0 1\n", "step 0 1 0\n", "step 0 1 0\nstep 2 0 1\n",
+                                     "step 0 1 0\nstep 1 0 q\n", "step 0 1 0\nstep 1 0\n"])
+def test_garbled_step_lines_fail(printed):
+    with pytest.raises(agreement.SimulationError):
+        agreement.parse(printed, ["Q", "Q_N"], 2, "step")

@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from voles import switch
+from voles import agreement, switch
+from voles.template import ROOT
 
 CASES = Path(__file__).parent / "cases" / "switch"
+FLOP_SEQUENCE = Path(__file__).parent / "cases" / "sequences" / "hv_dfrbp_1.txt"
 
 
 def load(name, cell=None):
@@ -96,6 +98,100 @@ def test_latch_holds_through_feedback():
     ]
     results = switch.evaluate_sequence(netlist, vectors)
     assert [values["Q"] for values in results] == ["X", "0", "0", "1", "1"]
+
+
+# sequences
+
+def flop_steps(name="hv_dfrbp_1", path=ROOT / "cells" / "hv_dfrbp_1.cdl"):
+    sequence = agreement.read_sequence(FLOP_SEQUENCE)
+    netlist = switch.read_cdl(path.read_text(), name)
+    return sequence, switch.evaluate_sequence(netlist, [step.vector for step in sequence.steps])
+
+
+def test_flop_sequence():
+    sequence, results = flop_steps()
+    first = sequence.judged[0]
+    assert first > 0 and sequence.steps[first].vector["RESET_B"] == "0"
+
+    wrong = []
+    for number, (step, values) in enumerate(zip(sequence.steps, results)):
+        if number < first:
+            continue
+        levels = (values["Q"], values["Q_N"])
+        if levels not in (("0", "1"), ("1", "0")) or values["Q"] != step.expected:
+            wrong.append(f"step {number} ({step.name}): Q, Q_N are {levels}, expected Q {step.expected}")
+    assert not wrong, "\n".join(wrong)
+
+
+def test_flop_sequence_covers_every_case():
+    sequence = agreement.read_sequence(FLOP_SEQUENCE)
+    steps = sequence.steps
+    first = sequence.judged[0]
+    pairs = list(zip(steps[first:], steps[first + 1:]))
+    assert all(sum(before.vector[pin] != after.vector[pin] for pin in sequence.inputs) <= 1
+               for before, after in zip(steps, steps[1:]))
+
+    def changed(before, after, pin):
+        return before.vector[pin] != after.vector[pin]
+
+    reset = {step.vector["CLK"] for step in steps[first:] if step.vector["RESET_B"] == "0"}
+    toggled = [after for before, after in pairs if changed(before, after, "CLK") and after.vector["RESET_B"] == "0"
+               and before.vector["RESET_B"] == "0"]
+    released = {after.vector["CLK"] for before, after in pairs if changed(before, after, "RESET_B")
+                and after.vector["RESET_B"] == "1"}
+    captures = {(before.expected, after.expected) for before, after in pairs
+                if (before.vector["CLK"], after.vector["CLK"]) == ("0", "1") and after.vector["RESET_B"] == "1"}
+    ignored = {after.vector["CLK"] for before, after in pairs if changed(before, after, "D")
+               and after.vector["RESET_B"] == "1" and before.expected == after.expected}
+    repeated = [after for before, after in pairs if before.vector == after.vector]
+
+    assert reset == {"0", "1"} and released == {"0", "1"} and ignored == {"0", "1"}
+    assert len({step.vector["CLK"] for step in toggled}) == 2
+    assert captures == {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")}
+    assert {step.vector["CLK"] for step in repeated} == {"0", "1"}
+
+
+def test_keeper_fight_gives_x():
+    sequence, results = flop_steps("keeper_fight", CASES / "keeper_fight.cdl")
+    fought = [number for number, values in enumerate(results) if number >= sequence.judged[0] and values["Q"] == "X"]
+    assert fought
+
+
+@pytest.mark.parametrize("q, qb", [("1", "0"), ("0", "1")])
+def test_ring_keeps_its_stored_state(q, qb):
+    results = switch.evaluate_sequence(load("cross"), [{}, {}, {}], start={"Q": q, "QB": qb})
+    assert [(values["Q"], values["QB"]) for values in results] == [(q, qb)] * 3
+
+
+def test_ring_with_unknown_state_stays_unknown():
+    results = switch.evaluate_sequence(load("cross"), [{}, {}], start={"Q": "X", "QB": "X"})
+    assert [(values["Q"], values["QB"]) for values in results] == [("X", "X")] * 2
+
+
+def test_inconsistent_stored_loop_falls_back_to_its_only_state():
+    results = switch.evaluate_sequence(load("tie", "hv_tie_1"), [{}], start={"g": 1, "h": 0})
+    assert (results[0]["g"], results[0]["h"], results[0]["L_HI"], results[0]["L_LO"]) == ("0", "1", "1", "0")
+
+
+def diodes(count):
+    lines = [f".SUBCKT diodes {' '.join(f'g{index}' for index in range(count))} VDD VSS"]
+    lines += [f"MN{index} g{index} g{index} VSS VSS sg13_hv_nmos w=1u l=450n" for index in range(count)]
+    return switch.read_cdl("\n".join([*lines, ".ENDS"]), "diodes")
+
+
+@pytest.mark.parametrize("count, level", [(switch.MOST_HELD, "0"), (switch.MOST_HELD + 1, "X")])
+def test_unknown_loops_past_the_limit_stay_x(count, level):
+    [values] = switch.evaluate_sequence(diodes(count), [{}])
+    assert {values[f"g{index}"] for index in range(count)} == {level}
+
+
+@pytest.mark.parametrize("start, message", [
+    ({"nowhere": "1"}, "cross has no net nowhere"),
+    ({"Q": "2"}, "'2' is not 0, 1, X or Z"),
+])
+def test_garbled_start_fails(start, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        switch.evaluate_sequence(load("cross"), [{}], start=start)
 
 
 @pytest.mark.parametrize("name, cell, message", [

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from voles import library, verilog
+from voles import cli, library, verilog
 from voles.template import ROOT
 
 CELLS = library.read()
@@ -221,7 +221,12 @@ def test_models_compile(tmp_path, case, flags):
     paths = []
     for name, cell in sorted(CELLS.items()):
         paths.append(tmp_path / f"{name}.v")
-        paths[-1].write_text(model(case, name) if name in GENERATED else verilog.constant(name, cell.outputs))
+        if name in GENERATED:
+            paths[-1].write_text(model(case, name))
+        elif cell.flop:
+            paths[-1].write_text(verilog.flop(name, cell.flop.clock, cell.flop.data, cell.flop.clear, cell.flop.q, cell.flop.q_n))
+        else:
+            paths[-1].write_text(verilog.constant(name, cell.outputs))
     compile_model(tmp_path, paths, *flags)
 
 
@@ -257,3 +262,70 @@ def test_path_delay_in_simulation(tmp_path, case, name, pin):
     assert [value for _, value in changes] == [1, 0, 1], run.stdout
     assert changes[1][0] == pytest.approx(1 + fall, abs=1e-9)
     assert changes[2][0] == pytest.approx(2 + rise, abs=1e-9)
+
+
+# the flip-flop
+
+FLOP_ENTRY = "  hv_dfrbp_1:\n    netlist: cells/hv_dfrbp_1.cdl\n    macro: macros/hv_dfrbp_1.rb\n    class: CORE\n"
+PINS = "    flop: {clock: CLK, data: D, clear: RESET_B, q: Q, q_n: Q_N}\n"
+
+
+def flop_library(tmp_path, pins=PINS, extra=""):
+    path = tmp_path / "library.yaml"
+    path.write_text("cells:\n  hv_inv_1:\n    expression: \"!A\"\n    inputs: [A]\n    load_ff: 10\n"
+                    "hand:\n  hv_tie_1:\n    netlist: cells/hv_tie_1.cdl\n    macro: macros/hv_tie_1.rb\n"
+                    f"    outputs: {{L_HI: 1, L_LO: 0}}\n{FLOP_ENTRY}{pins}{extra}")
+    return path
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+def test_flop_model(tmp_path, flags):
+    text = verilog.flop("hv_dfrbp_1", "CLK", "D", "RESET_B", "Q", "Q_N")
+    lines = text.splitlines()
+    assert lines[:3] == [verilog.HEADING, "// the path delays and timing checks come with its Liberty", verilog.TIMESCALE]
+    assert "always @(posedge CLK or negedge RESET_B)" in text and "specify" not in text
+    source = tmp_path / "hv_dfrbp_1.v"
+    source.write_text(text)
+    compile_model(tmp_path, [source], *flags)
+
+
+def test_flop_pins_must_differ():
+    with pytest.raises(verilog.VerilogError, match="are not distinct"):
+        verilog.flop("hv_dfrbp_1", "CLK", "D", "CLK", "Q", "Q_N")
+
+
+def test_library_reads_the_flop_pins(tmp_path):
+    cells = library.read(flop_library(tmp_path))
+    assert cells["hv_dfrbp_1"].flop == library.Flop("CLK", "D", "RESET_B", "Q", "Q_N")
+    assert cells["hv_tie_1"].flop is None
+
+
+@pytest.mark.parametrize("pins, message", [
+    ("    flop: {clock: CLK, data: D, clear: RESET_B, q: Q}\n", "flop must map exactly"),
+    ("    flop: {clock: CLK, data: D, clear: RESET_B, q: Q, q_n: Q_N, set: SET_B}\n", "flop must map exactly"),
+    ("    flop: [CLK, D, RESET_B, Q, Q_N]\n", "flop must map exactly"),
+    ("    flop:\n", "flop must map exactly"),
+    ("    flop: {clock: CLK, data: 1, clear: RESET_B, q: Q, q_n: Q_N}\n", "flop data is not a pin name"),
+    ("    flop: {clock: CLK, data: D, clear: RESET_B, q: Q, q_n: \"Q N\"}\n", "flop q_n is not a pin name"),
+    ("    flop: {clock: CLK, data: D, clear: RESET_B, q: Q, q_n: Q}\n", "flop pins CLK, D, RESET_B, Q, Q are not distinct"),
+])
+def test_garbled_flop_entry_fails(tmp_path, pins, message):
+    with pytest.raises(library.LibraryError, match=re.escape(f"hv_dfrbp_1: {message}")):
+        library.read(flop_library(tmp_path, pins))
+
+
+def test_models_write_the_flop_without_its_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
+    cli.models(library.read(flop_library(tmp_path)))
+    written = tmp_path / "views" / "verilog"
+    assert sorted(path.name for path in written.iterdir()) == ["hv_dfrbp_1.v", "hv_inv_1.v", "hv_tie_1.v"]
+    assert (written / "hv_dfrbp_1.v").read_text() == verilog.flop("hv_dfrbp_1", "CLK", "D", "RESET_B", "Q", "Q_N")
+    assert "specify" in (written / "hv_inv_1.v").read_text()
+
+
+def test_models_still_need_the_liberty_of_other_cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
+    extra = "  hv_fill_1:\n    netlist: cells/hv_tap_1.cdl\n    macro: macros/hv_tap_1.rb\n"
+    with pytest.raises(ValueError, match="has no hv_fill_1; make views"):
+        cli.models(library.read(flop_library(tmp_path, extra=extra)))
+    assert not (tmp_path / "views").exists()

@@ -28,12 +28,38 @@ class Generated:
 
 
 @dataclasses.dataclass
+class Flop:
+    clock: str
+    data: str
+    clear: str
+    q: str
+    q_n: str
+
+
+@dataclasses.dataclass
 class Hand:
     name: str
     netlist: Path
     macro: Path
     kind: str
     outputs: dict
+    flop: Flop | None = None
+
+
+def flop_of(name, entry):
+    """The pins of a hand cell's `flop:` mapping, or None where the entry has none."""
+    if "flop" not in entry:
+        return None
+    pins = entry["flop"]
+    fields = [field.name for field in dataclasses.fields(Flop)]
+    if not isinstance(pins, dict) or set(pins) != set(fields):
+        raise LibraryError(f"{name}: flop must map exactly {', '.join(fields)} to pins")
+    wrong = [key for key in fields if not isinstance(pins[key], str) or not re.fullmatch(r"[A-Za-z_]\w*", pins[key])]
+    if wrong:
+        raise LibraryError(f"{name}: flop {', '.join(wrong)} is not a pin name")
+    if len(set(pins.values())) != len(fields):
+        raise LibraryError(f"{name}: flop pins {', '.join(pins[key] for key in fields)} are not distinct")
+    return Flop(**{key: pins[key] for key in fields})
 
 
 def read(path=PATH):
@@ -49,7 +75,8 @@ def read(path=PATH):
         cells[name] = Generated(name, function, list(entry["inputs"]), entry.get("output", "Y"), float(entry.get("drive", 1)),
                                 float(entry.get("load_ff", 10)), entry.get("stack") or {})
     for name, entry in (data.get("hand") or {}).items():
-        cells[name] = Hand(name, ROOT / entry["netlist"], ROOT / entry["macro"], entry.get("class", "CORE"), entry.get("outputs") or {})
+        cells[name] = Hand(name, ROOT / entry["netlist"], ROOT / entry["macro"], entry.get("class", "CORE"), entry.get("outputs") or {},
+                           flop_of(name, entry))
     return cells
 
 

@@ -243,12 +243,89 @@ class _Circuit:
             values = settled
         raise RuntimeError(f"{self.netlist.name}: nets still change after {self.limit} passes")
 
+    def loops(self, values, drivers):
+        """The seed nets of each loop, a cycle of groups through the switches of undecided gates."""
+        count = len(self.nets)
+        decided = [values[gate] in ("0", "1") for gate in range(count)]
+        closed = [(drain, source) for kind, drain, gate, source in self.switches
+                  if decided[gate] and (values[gate] == "1") == (kind == "n")]
+        groups = _join(count, _between(closed, drivers))
+
+        # gate edges between groups
+        edges, leads = defaultdict(set), defaultdict(set)
+        for _, drain, gate, source in self.switches:
+            if decided[gate] or gate in drivers:
+                continue
+            for end in (drain, source):
+                if end not in drivers:
+                    edges[groups[gate]].add(groups[end])
+                    leads[gate].add(groups[end])
+
+        found = []
+        for component in _components(edges):
+            if len(component) == 1 and not component & edges[next(iter(component))]:
+                continue
+            seeds = sorted(gate for gate, reached in leads.items() if groups[gate] in component and reached & component)
+            found.append(seeds)
+        return found
+
     def evaluate(self, inputs, stored=None):
         drivers = self.drivers(inputs)
         if stored is None:
-            charge = [LEVELS["Z"]] * len(self.nets)
-        else:
-            charge = [LEVELS[level] for level in stored]
+            return self.combinational(drivers)
+
+        charge = [LEVELS[level] for level in stored]
+        values, _ = self.settle(drivers, charge, {})
+        loops = self.loops(values, drivers)
+
+        # each loop first keeps the levels it held when it closed
+        known = [seeds for seeds in loops if all(stored[net] in ("0", "1") for net in seeds)]
+        guessed = [seeds for seeds in loops if seeds not in known]
+        kept = {}
+        if known:
+            assumed = {net: stored[net] for seeds in known for net in seeds}
+            trial, _ = self.settle(drivers, charge, assumed)
+
+            # A seed that settles to X is driven against the level it was given. Its loop is left unassumed,
+            # so it stays X, because trying the other level would let the driver win every fight.
+            for seeds in known:
+                found = [trial[net] for net in seeds]
+                if all(level in (stored[net], "Z") for net, level in zip(seeds, found)):
+                    kept.update((net, stored[net]) for net in seeds)
+                elif "X" not in found:
+                    guessed.append(seeds)
+
+        # the other loops try both levels of their seeds
+        held = [net for seeds in guessed for net in seeds]
+        if not held or len(held) > MOST_HELD:
+            return self.assuming(drivers, charge, kept)
+
+        states = []
+        for guess in itertools.product("01", repeat=len(held)):
+            assumed = {**kept, **dict(zip(held, guess))}
+            # a guessed seed holds the charge of its guess, since its stored level is unknown or has failed
+            trial_charge = list(charge)
+            for net, level in zip(held, guess):
+                trial_charge[net] = LEVELS[level]
+            trial, _ = self.settle(drivers, trial_charge, assumed)
+
+            # a fight in any guess leaves every guessed loop at X
+            if any(trial[net] == "X" for net in assumed):
+                return self.assuming(drivers, charge, kept)
+            if all(trial[net] in (level, "Z") for net, level in assumed.items()):
+                states.append([assumed.get(net, level) for net, level in enumerate(trial)])
+        if not states:
+            return self.assuming(drivers, charge, kept)
+
+        columns = zip(*states)
+        return [column[0] if len(set(column)) == 1 else "X" for column in columns]
+
+    def assuming(self, drivers, charge, assumed):
+        values, _ = self.settle(drivers, charge, assumed)
+        return [assumed.get(net, level) for net, level in enumerate(values)]
+
+    def combinational(self, drivers):
+        charge = [LEVELS["Z"]] * len(self.nets)
         values, driven = self.settle(drivers, charge, {})
 
         # nets held only by their own devices
@@ -259,26 +336,13 @@ class _Circuit:
         states = []
         for guess in itertools.product("01", repeat=len(held)):
             assumed = dict(zip(held, guess))
-            # an unknown stored charge takes the assumed level; a known one must agree with it
-            trial_charge = list(charge)
-            for net, level in assumed.items():
-                if level in charge[net]:
-                    trial_charge[net] = LEVELS[level]
-            trial, _ = self.settle(drivers, trial_charge, assumed)
+            trial, _ = self.settle(drivers, charge, assumed)
             if all(trial[net] in (level, "Z") for net, level in assumed.items()):
-                trial = [assumed.get(net, level) for net, level in enumerate(trial)]
-                states.append((guess, trial))
+                states.append([assumed.get(net, level) for net, level in enumerate(trial)])
         if not states:
             return values
 
-        # a bistable stays in its previous state while that state is still self-consistent
-        if stored is not None:
-            previous = [stored[net] for net in held]
-            kept = [state for state in states
-                    if all(old not in ("0", "1") or old == new for old, new in zip(previous, state[0]))]
-            states = kept or states
-
-        columns = zip(*(trial for _, trial in states))
+        columns = zip(*states)
         return [column[0] if len(set(column)) == 1 else "X" for column in columns]
 
 
@@ -287,14 +351,42 @@ def evaluate(netlist, inputs):
     return dict(zip(circuit.nets, circuit.evaluate(inputs)))
 
 
-def evaluate_sequence(netlist, vectors):
+def evaluate_sequence(netlist, vectors, start=None):
+    """Net values after each vector, every step starting from the last; start gives stored levels of named nets."""
     circuit = _Circuit(netlist)
     stored = ["X"] * len(circuit.nets)
+    for net, value in (start or {}).items():
+        if net not in circuit.index:
+            raise ValueError(f"{netlist.name} has no net {net}")
+        stored[circuit.index[net]] = _level(value)
     results = []
     for vector in vectors:
         stored = circuit.evaluate(vector, stored)
         results.append(dict(zip(circuit.nets, stored)))
     return results
+
+
+def _components(edges):
+    """The strongly connected sets of nodes of a graph given as {node: {successor}}."""
+    nodes = set(edges) | {node for targets in edges.values() for node in targets}
+
+    def reached(node):
+        seen, pending = set(), [node]
+        while pending:
+            for target in edges.get(pending.pop(), ()):
+                if target not in seen:
+                    seen.add(target)
+                    pending.append(target)
+        return seen
+
+    forward = {node: reached(node) for node in nodes}
+    components, placed = [], set()
+    for node in sorted(nodes):
+        if node not in placed:
+            component = {node} | {other for other in forward[node] if node in forward[other]}
+            placed |= component
+            components.append(component)
+    return components
 
 
 def table(netlist):

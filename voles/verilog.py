@@ -97,12 +97,13 @@ def delays(library, name, inputs, output):
     return found
 
 
-def module(name, ports, assignments, heading=(HEADING,), paths=None):
+def module(name, ports, assignments, heading=(HEADING,), paths=None, body=()):
     lines = [*heading, TIMESCALE, f"module {name} ({', '.join(port for port, _ in ports)});"]
     for direction in ("input", "output"):
         names = [port for port, kind in ports if kind == direction]
         if names:
             lines.append(f"  {direction} {', '.join(names)};")
+    lines += [f"  {line}" for line in body]
     lines += [f"  assign {output} = {value};" for output, value in assignments]
     if paths:
         lines.append("  specify")
@@ -127,6 +128,21 @@ def constant(name, values):
     """A cell whose outputs are constants, such as a tie: {output: 0 or 1}."""
     ports = [(port, "output") for port in values]
     return module(name, ports, [(port, f"1'b{int(value)}") for port, value in values.items()])
+
+
+def flop(name, clock, data, clear, q, q_n):
+    """A D flip-flop on the rising clock edge, cleared (q = 0, q_n = 1) while clear is low."""
+    ports = [(clock, "input"), (data, "input"), (clear, "input"), (q, "output"), (q_n, "output")]
+    if len({port for port, _ in ports}) != len(ports):
+        raise VerilogError(f"{name}: flop pins {', '.join(port for port, _ in ports)} are not distinct")
+    heading = (HEADING, "// the path delays and timing checks come with its Liberty")
+    body = ["reg state;",
+            f"always @(posedge {clock} or negedge {clear})",
+            f"  if (!{clear})",
+            "    state <= 1'b0;",
+            "  else",
+            f"    state <= {data};"]
+    return module(name, ports, [(q, "state"), (q_n, "!state")], heading, body=body)
 
 
 PATH_LINE = re.compile(r"\((\w+) => (\w+)\) = \(([-+.\deE]+), ([-+.\deE]+)\);")
