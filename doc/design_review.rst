@@ -398,3 +398,31 @@ signoff's routed check. Each finding was then checked against the built block.
      - The hand sum looks each stage up at the load that OpenSTA reports and at the transition of the
        stage before, from the Liberty alone, and holds the edges to the timing senses.
      - tests/test_timing.py (within 2%; a swapped edge fails).
+
+Review of the flip-flop work
+----------------------------
+
+The drawing and the characterisation of hv_dfrbp_1 were put to one reviewer with the plan, the work
+orders, the facts of a schematic-level probe and the landed code. F3 belongs to the block's use of the
+flip-flop and comes with its layout, F2 and F4 to its characterisation, which come with its Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The switch-level evaluator gave X on Q and Q_N at every capture that changed the stored bit. After
+       reset, with D = 1 and CLK rising, m, mb, s and sb were guessed together, and each of the two
+       self-consistent states differed from the previous one on some guessed net.
+     - blocker
+     - A net that no device drives keeps its previous value. The nets of a loop that a step closes start
+       from the values they held when it closed, and the rest follow by settling. A loop whose seed is
+       driven against its level stays X.
+     - tests/test_switch.py and tests/test_agreement.py: the sequence of tests/cases/sequences, with
+       captures of 1 into 0 and 0 into 1, against the Verilog model under Icarus; an unclocked keeper
+       fighting the master's input gives X.
