@@ -77,8 +77,8 @@ $(BLOCK)/interlock.v: block/interlock.v block/synth.tcl lib/voles_hv_typ_3p30V_2
 $(BLOCK)/final.odb: $(BLOCK)/interlock.v block/flow.tcl $(wildcard lef/*.lef)
 	openroad -exit -no_init -threads 1 block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }
 
-$(BLOCK)/%.gds: $(BLOCK)/final.odb block/stream.py gds
-	$(PYTHON) block/stream.py $(BLOCK)/$*.def --lef $(TECH_LEF) lef/voles_hv_site.lef $(filter-out lef/voles_hv_site.lef,$(wildcard lef/*.lef)) --gds $(GDS) -o $@
+$(BLOCK)/final.gds: $(BLOCK)/final.odb block/stream.py gds
+	$(PYTHON) block/stream.py $(BLOCK)/final.def --lef $(TECH_LEF) lef/voles_hv_site.lef $(filter-out lef/voles_hv_site.lef,$(wildcard lef/*.lef)) --gds $(GDS) -o $@
 
 $(BLOCK)/final.spef: $(BLOCK)/final.odb block/extract.tcl
 	openroad -exit -no_init -threads 1 block/extract.tcl > $(BLOCK)/extract.log 2>&1 || { tail -30 $(BLOCK)/extract.log; exit 1; }

@@ -66,6 +66,13 @@ class Route:
             raise TimingError(f"path {self.start} to {self.end} ({self.kind}) has {len(found)} slack rows")
         return found[0]
 
+    def checked(self):
+        """The path itself, once its arrival and slack are known to be there."""
+        for name, value in (("data arrival time", self.arrival), ("slack", self.slack)):
+            if value is None:
+                raise TimingError(f"path {self.start} to {self.end} ({self.kind}) has no {name} figure")
+        return self
+
     def stages(self):
         """(edge, pin, cell, row) of every row that names a pin, in order."""
         found = []
@@ -90,20 +97,19 @@ class Report:
 
 
 def columns(header):
-    """Right-hand ends of the Cap, Slew, Delay and Time columns, and where Description starts."""
+    """Right-hand ends of the Cap, Slew, Delay and Time columns."""
     ends = []
     for name in ("Cap", "Slew", "Delay", "Time"):
         match = re.search(rf"\b{name}\b", header)
         if not match:
             raise TimingError(f"the table header {header.strip()!r} has no {name} column")
         ends.append(match.end())
-    start = header.find("Description")
-    if start < 0:
+    if "Description" not in header:
         raise TimingError(f"the table header {header.strip()!r} has no Description column")
-    return ends, start
+    return ends
 
 
-def row(line, ends, start, number):
+def row(line, ends, number):
     """A table line cut at the header's columns. Numbers are right-aligned to their column's end."""
     values = []
     left = 0
@@ -189,7 +195,7 @@ def table(lines, index, start):
         index += 1
     if index >= len(lines) or "Description" not in lines[index]:
         raise TimingError(f"line {index + 1}: the path of {start} has no table header")
-    ends, start_column = columns(lines[index])
+    ends = columns(lines[index])
     index += 1
 
     while index < len(lines):
@@ -197,10 +203,9 @@ def table(lines, index, start):
         if not line.strip() and path.rows and path.rows[-1].description.startswith("slack ("):
             break
         if line.strip() and not DASHES.fullmatch(line.strip()):
-            path.rows.append(row(line, ends, start_column, index + 1))
+            path.rows.append(row(line, ends, index + 1))
         index += 1
-    path.arrival, path.slack
-    return path, index
+    return path.checked(), index
 
 
 def ties(netlist):

@@ -203,3 +203,10 @@ def test_lookup_at_a_grid_point_and_between():
     middle = lookup(table, 0.1125, 0.015)
     corners = [values[1][2], values[1][3], values[2][2], values[2][3]]
     assert middle == pytest.approx(sum(corners) / 4)
+
+
+def test_arrival_without_a_figure_fails():
+    text = report_text().replace("                                 0.5937   data arrival time",
+                                 "                                          data arrival time", 1)
+    with pytest.raises(timing.TimingError, match="no data arrival time figure"):
+        timing.parse(text)
