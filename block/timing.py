@@ -223,9 +223,12 @@ def check_annotation(report, netlist):
 
 
 def digest(paths):
+    """A short hash of the inputs. The SPEF's *DATE line is left out, so that a rerun of the same layout
+    gives the same digest."""
     summary = hashlib.sha256()
     for path in paths:
-        summary.update(Path(path).read_bytes())
+        text = Path(path).read_bytes()
+        summary.update(re.sub(rb"^\*DATE .*\n", b"", text, flags=re.M))
     return summary.hexdigest()[:12]
 
 

@@ -210,3 +210,12 @@ def test_arrival_without_a_figure_fails():
                                  "                                          data arrival time", 1)
     with pytest.raises(timing.TimingError, match="no data arrival time figure"):
         timing.parse(text)
+
+
+def test_digest_leaves_out_the_spef_date(tmp_path):
+    first, second = tmp_path / "a.spef", tmp_path / "b.spef"
+    first.write_text('*SPEF "ieee 1481-1999"\n*DATE "01:31:57 Sunday December 20, 2026"\n*D_NET x 1.0\n')
+    second.write_text('*SPEF "ieee 1481-1999"\n*DATE "04:04:54 Sunday December 20, 2026"\n*D_NET x 1.0\n')
+    assert timing.digest([first]) == timing.digest([second])
+    second.write_text('*SPEF "ieee 1481-1999"\n*DATE "04:04:54 Sunday December 20, 2026"\n*D_NET x 2.0\n')
+    assert timing.digest([first]) != timing.digest([second])

@@ -24,4 +24,4 @@ The worst path at slow_3p00V_125C, stage by stage:
 | _29_/Y | hv_inv_1 | fall | 11.5 | 158.4 | 164.7 |
 | HS_ON[0] | out | fall |  | 158.4 | 0.3 |
 
-Run: `make block` on 2026-12-20 01:31 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest e2ba951baa33 (netlist, parasitics and both Liberty files).
+Run: `make block` on 2026-12-20 04:11 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest 73d68a866d92 (netlist, parasitics and both Liberty files).
