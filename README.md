@@ -151,8 +151,8 @@ and each cell's own GDS, which signoff's routed check judges with the kit's DRC 
 
 `block/latchup.py` measures the worst distance from any P+ Activ in NWell to a contacted NWell tie of the
 same well, and from any N+ Activ to a contacted substrate tie, against the 20 um of rules LU.a and
-LU.b (SG13G2 Layout Rules, section 7.2.2). The kit's main deck runs LU.b only as a test that each NMOS
-diffusion touches the grown ties, and LU.a only in its maximal deck. OpenRCX extracts the
+LU.b (SG13G2 Layout Rules, section 7.2.2), in a straight line. The kit runs LU.b in its main deck only
+as a test that each NMOS diffusion touches the grown ties, and LU.a only in its maximal deck. OpenRCX extracts the
 parasitics with the kit's nominal rules, OpenSTA times the block at both corners with 75 ps input slews
 and 10 fF output loads, and `make docs` copies the result to `block/timing.md`.
 
