@@ -72,8 +72,9 @@ module Voles
       text("Metal1_text", net, (x1 + x2) / 2, (y1 + y2) / 2)
     end
 
-    # a column of contacts centred on x between y1 and y2 (contact edges), with its Metal1 cover
-    def contacts(x, y1, y2)
+    # a column of contacts centred on x between y1 and y2 (contact edges), with its Metal1 cover;
+    # caps: :sides puts the Metal1 end caps left and right, so that the cover ends at the contacts
+    def contacts(x, y1, y2, caps: :ends)
       size = Voles.nm(Voles.t(:contact, :size))
       space = Voles.nm(Voles.t(:contact, :space))
       cap = Voles.nm(Voles.t(:contact, :metal_end))
@@ -83,8 +84,13 @@ module Voles
         bottom = start + n * (size + space)
         box("Cont", x - size / 2, bottom, x + size / 2, bottom + size)
       end
-      metal(x - size / 2, start - cap, x + size / 2, start + count * size + (count - 1) * space + cap)
-      [start - cap, start + count * size + (count - 1) * space + cap]
+      finish = start + count * size + (count - 1) * space
+      if caps == :sides
+        metal(x - size / 2 - cap, start, x + size / 2 + cap, finish)
+        return [start, finish]
+      end
+      metal(x - size / 2, start - cap, x + size / 2, finish + cap)
+      [start - cap, finish + cap]
     end
 
     def poly_contact(x, y)
@@ -102,7 +108,7 @@ module Voles
 
   # a generated cell: poly columns over one n strip and one p strip
   class Row < Cell
-    Column = Struct.new(:gate, :x, :wn, :wp)
+    Column = Struct.new(:gate, :x, :wn, :wp, :cut)
 
     def initialize(name, sites)
       super
@@ -114,6 +120,8 @@ module Voles
       @after = []
       @order = []
       @breaks = { n: [], p: [] }
+      @spans = {}
+      @tracks = {}
       @n_length = Voles.nm(Voles.t(:devices, :n_length))
       @p_length = Voles.nm(Voles.t(:devices, :p_length))
       @n_bottom = Voles.nm(Voles.t(:strips, :n_bottom))
@@ -139,8 +147,9 @@ module Voles
       @breaks = { n: n, p: p }
     end
 
-    def column(gate, x, n: nil, p: nil)
-      @columns << Column.new(gate, Voles.nm(x), n && Voles.nm(n), p && Voles.nm(p))
+    # a split column names its gates "n/p" and is cut at y between the strips
+    def column(gate, x, n: nil, p: nil, cut: nil)
+      @columns << Column.new(gate, Voles.nm(x), n && Voles.nm(n), p && Voles.nm(p), cut && Voles.nm(cut))
     end
 
     # nets at each gap of a strip: a name, nil where the diffusion is shared without a contact,
@@ -164,6 +173,59 @@ module Voles
     # more drawing once the plan is drawn, for hand-made wiring
     def after(&block)
       @after << block
+    end
+
+    # contacts of one gap kept between y1 and y2, where wiring runs over the strip; at: :left or :right
+    # places the contacts of an unbroken strip beside one gate of a gap where the other strip breaks
+    def contact(side, gap, y1, y2, end_of_break: nil, caps: :ends, at: nil)
+      @spans[[side, gap, end_of_break]] = [Voles.nm(y1), Voles.nm(y2), caps, at]
+    end
+
+    # heights of the hand wiring, by name
+    def tracks(**heights)
+      @tracks = heights.transform_values { |y| Voles.nm(y) }
+    end
+
+    # x of a place: :c3 a column, :g5 the contacts of a gap, :g5l and :g5r the ends of a break
+    def x_at(place)
+      kind, index, part = place.to_s.match(/\A([cg])(\d+)([lr]?)\z/).captures
+      index = index.to_i
+      return @columns.fetch(index).x if kind == "c"
+      gap_x(index, nil, { "l" => :left, "r" => :right }[part])
+    end
+
+    # Metal1 through places at named tracks
+    def wire(*points)
+      half = Voles.nm(Voles.t(:metal1, :width)) / 2
+      points.map { |place, track| [x_at(place), @tracks.fetch(track)] }.each_cons(2) do |(x1, y1), (x2, y2)|
+        metal([x1, x2].min - half, [y1, y2].min - half, [x1, x2].max + half, [y1, y2].max + half)
+      end
+    end
+
+    # a poly contact on a column, its Metal1 end caps along the track
+    def tap(place, track)
+      x = x_at(place)
+      y = @tracks.fetch(track)
+      half = @size / 2
+      cap = half + Voles.nm(Voles.t(:contact, :metal_end))
+      poly_contact(x, y)
+      metal(x - cap, y - half, x + cap, y + half)
+    end
+
+    # a pin along a wire between two places, tall enough for a Via1 on the Metal2 track that it spans;
+    # shift moves it up or down by the enclosure that the wire lacks
+    def pin_at(net, from, to, track, shift: 0)
+      across = Voles.nm(Voles.t(:via1, :size)) / 2 + Voles.nm(Voles.t(:via1, :enclosure))
+      half = Voles.nm(Voles.t(:metal1, :width)) / 2
+      y = @tracks.fetch(track) + Voles.nm(shift)
+      pin(net, x_at(from) - half, y - across, x_at(to) + half, y + across)
+    end
+
+    # poly between two places at a track, outside Activ
+    def bar(from, to, track)
+      half = Voles.nm(Voles.t(:metal1, :width)) / 2
+      y = @tracks.fetch(track)
+      box("GatPoly", x_at(from), y - half, x_at(to), y + half)
     end
 
     # a poly contact with a bare Metal1 pad at the pad level, for a gate that an inner net drives
@@ -263,13 +325,14 @@ module Voles
 
     def draw_gate(column)
       cap = Voles.nm(Voles.t(:poly, :end_cap))
-      split = Voles.nm(Voles.t(:well, :edge))
+      split = column.cut || Voles.nm(Voles.t(:well, :edge))
+      apart = column.cut ? Voles.nm(Voles.t(:poly, :space)) / 2 : 0
       n = span(column, :n)
       p = span(column, :p)
       low = n ? n[0] - cap : split
       high = p ? p[1] + cap : split
-      box("GatPoly", column.x - @n_length / 2, low, column.x + @n_length / 2, split) if low < split
-      box("GatPoly", column.x - @p_length / 2, split, column.x + @p_length / 2, high) if high > split
+      box("GatPoly", column.x - @n_length / 2, low, column.x + @n_length / 2, split - apart) if low < split
+      box("GatPoly", column.x - @p_length / 2, split + apart, column.x + @p_length / 2, high) if high > split
     end
 
     # the contact spans of a gap: within both neighbouring devices, clear of trunks that cross it
@@ -305,15 +368,16 @@ module Voles
           next if entry.nil?
           ends = entry.is_a?(Array) ? [[entry[0], :left], [entry[1], :right]] : [[entry, nil]]
           ends.each do |net, end_of_break|
-            x = gap_x(gap, side, end_of_break)
-            bottom, upper = contact_span(side, gap, end_of_break)
-            metal_bottom, metal_top = contacts(x, bottom, upper)
+            bottom, upper, caps, at = @spans.fetch([side, gap, end_of_break]) { contact_span(side, gap, end_of_break) }
+            x = gap_x(gap, side, end_of_break || at)
+            metal_bottom, metal_top = contacts(x, bottom, upper, caps: caps || :ends)
             @contact_metal[[side, gap, net]] = [metal_bottom, metal_top]
             @contact_x[[side, gap, net]] = x
+            half = @size / 2 + (caps == :sides ? Voles.nm(Voles.t(:contact, :metal_end)) : 0)
             if net == "VSS"
-              metal(x - @size / 2, 0, x + @size / 2, metal_top)
+              metal(x - half, 0, x + half, metal_top)
             elsif net == "VDD"
-              metal(x - @size / 2, metal_bottom, x + @size / 2, @height)
+              metal(x - half, metal_bottom, x + half, @height)
             end
           end
         end
