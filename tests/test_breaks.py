@@ -5,7 +5,14 @@ import klayout.db as db
 from voles import breaks, library
 from voles.template import ROOT
 
-ROWS = sorted(name for name in library.read() if breaks.recorded((ROOT / "macros" / f"{name}.rb").read_text()) is not None)
+
+def recorded(name):
+    """The macro's recorded breaks, or None for a cell with no macro yet or one that is not a row."""
+    path = ROOT / "macros" / f"{name}.rb"
+    return breaks.recorded(path.read_text()) if path.is_file() else None
+
+
+ROWS = sorted(name for name in library.read() if recorded(name) is not None)
 
 
 def test_every_cell_with_devices_is_a_row():
@@ -14,7 +21,7 @@ def test_every_cell_with_devices_is_a_row():
 
 @pytest.mark.parametrize("name", ROWS)
 def test_built_breaks_match_the_macro(name):
-    wanted = breaks.recorded((ROOT / "macros" / f"{name}.rb").read_text())
+    wanted = recorded(name)
     assert breaks.counted(ROOT / "build" / "gds" / f"{name}.gds", name) == wanted
 
 
