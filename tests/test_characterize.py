@@ -2,6 +2,7 @@ import pytest
 
 from voles import characterize, expression, library, liberty_view, spice
 from voles.characterize import CharacterisationError
+from voles.template import ROOT
 
 CELLS = library.read()
 TYPICAL = spice.corner("typ_3p30V_25C")
@@ -258,3 +259,42 @@ def test_max_capacitance_refuses_an_output_too_slow_at_the_least_load():
     slow["rise_transition"][(6, 0)] = characterize.SLEWS[-1] + 0.1
     with pytest.raises(CharacterisationError, match="least load"):
         characterize.max_capacitance([slow], "Y")
+
+
+# hand cells with inputs
+
+def hand(name, flop, folder=ROOT / "cells"):
+    pins = library.Flop("CLK", "D", "RESET_B", "Q", "Q_N") if flop else None
+    return library.Hand(name, folder / f"{name}.cdl", ROOT / "macros" / f"{name}.rb", "CORE", {}, pins)
+
+
+def extracted_with(tmp_path, name):
+    """build/extracted's hv_inv_1 and a netlist of name with the flip-flop's ports."""
+    (tmp_path / "hv_inv_1.spice").write_text((spice.EXTRACTED / "hv_inv_1.spice").read_text())
+    (tmp_path / f"{name}.spice").write_text(f".subckt {name} CLK D Q Q_N RESET_B VDD VSS\n.ends\n")
+    return tmp_path
+
+
+def test_flop_is_left_out_with_one_line(tmp_path, capsys):
+    kept = characterize.characterised({**chosen("hv_inv_1"), "hv_dfrbp_1": hand("hv_dfrbp_1", True)})
+    assert list(kept) == ["hv_inv_1"]
+    assert capsys.readouterr().out == "hv_dfrbp_1: not characterised, the flip-flop's characterisation is not built yet\n"
+    run = characterize.deck(TYPICAL, kept, extracted_with(tmp_path, "hv_dfrbp_1"))
+    assert "hv_dfrbp_1" not in run.text
+
+
+def test_hand_cell_with_inputs_and_no_flop_still_fails(tmp_path, capsys):
+    (tmp_path / "hv_latch_1.cdl").write_text((ROOT / "cells" / "hv_dfrbp_1.cdl").read_text().replace("hv_dfrbp_1", "hv_latch_1"))
+    kept = characterize.characterised({**chosen("hv_inv_1"), "hv_latch_1": hand("hv_latch_1", False, tmp_path)})
+    assert list(kept) == ["hv_inv_1", "hv_latch_1"] and capsys.readouterr().out == ""
+    with pytest.raises(CharacterisationError, match="hv_latch_1: a hand cell with inputs has no characterisation bench yet"):
+        characterize.deck(TYPICAL, kept, extracted_with(tmp_path, "hv_latch_1"))
+
+
+def test_run_prints_the_flop_once_and_passes_it_to_no_corner(tmp_path, monkeypatch, capsys):
+    given = []
+    monkeypatch.setattr(library, "read", lambda: {**chosen("hv_inv_1"), "hv_dfrbp_1": hand("hv_dfrbp_1", True)})
+    monkeypatch.setattr(characterize, "characterise", lambda corner, cells: given.append(sorted(cells)) or ("", 49, 0.0))
+    assert characterize.main(["--out", str(tmp_path)]) == 0
+    assert given == [["hv_inv_1"]] * len(spice.corners())
+    assert capsys.readouterr().out.count("hv_dfrbp_1") == 1

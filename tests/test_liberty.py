@@ -3,7 +3,7 @@ import re
 import pytest
 
 from voles import characterize, library, spice
-from voles.liberty_view import faults
+from voles.liberty_view import LibertyError, faults, write
 from voles.template import ROOT
 
 SIZE = (len(characterize.SLEWS), len(characterize.LOADS))
@@ -16,10 +16,24 @@ def test_every_pin_has_its_tables_and_power(corner):
     assert faults(LIBS[corner].read_text(), SIZE) == []
 
 
+# strict, so that the mark has to go when the flip-flop's Liberty lands
+NOT_CHARACTERISED = pytest.mark.xfail(strict=True, reason="the flip-flop's characterisation is not built yet")
+CELLS = [pytest.param(name, marks=NOT_CHARACTERISED) if name == "hv_dfrbp_1" else name for name in sorted(library.read())]
+
+
+def cells_of(corner):
+    return set(re.findall(r"^\s*cell \((\w+)\)", LIBS[corner].read_text(), re.M))
+
+
 @pytest.mark.parametrize("corner", sorted(LIBS))
-def test_every_cell_is_in_the_liberty(corner):
-    found = set(re.findall(r"^\s*cell \((\w+)\)", LIBS[corner].read_text(), re.M))
-    assert found == set(library.read())
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_is_in_the_liberty(corner, cell):
+    assert cell in cells_of(corner)
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_every_liberty_cell_is_in_the_library(corner):
+    assert cells_of(corner) <= set(library.read())
 
 
 def without(text, start, end="\n      }\n"):
@@ -71,3 +85,11 @@ def test_missing_held_input_power_fails():
     start = text.index("      internal_power () {\n        when : \"!B\";", text.index("cell (hv_nand2_1)"))
     text = text[:start] + text[text.index("\n      }\n", start) + len("\n      }\n"):]
     assert faults(text, SIZE) == ["hv_nand2_1/A: 0 internal_power groups when !B"]
+
+
+def test_no_cell_group_for_a_flop():
+    flop = library.Hand("hv_dfrbp_1", ROOT / "cells" / "hv_dfrbp_1.cdl", ROOT / "macros" / "hv_dfrbp_1.rb", "CORE", {},
+                        library.Flop("CLK", "D", "RESET_B", "Q", "Q_N"))
+    with pytest.raises(LibertyError, match="hv_dfrbp_1: the flip-flop's characterisation is not built yet"):
+        write(spice.corner("typ_3p30V_25C"), {"hv_dfrbp_1": flop}, {}, {}, {"hv_dfrbp_1": 77.0}, characterize.SLEWS,
+              characterize.LOADS, {})

@@ -103,6 +103,18 @@ def inputs_of(cell):
     return []
 
 
+def characterised(cells):
+    """The cells that this run characterises. A flip-flop is left out, with a line that says so, until its
+    bench exists; any other hand cell with inputs still stops the run in inputs_of."""
+    kept = {}
+    for name, cell in cells.items():
+        if isinstance(cell, library.Hand) and cell.flop:
+            print(f"{name}: not characterised, the flip-flop's characterisation is not built yet")
+            continue
+        kept[name] = cell
+    return kept
+
+
 def slots_of(cells):
     found = []
     for cell in cells.values():
@@ -420,7 +432,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUTPUT)
     args = parser.parse_args(argv)
     try:
-        cells = library.read()
+        cells = characterised(library.read())
         chosen = [spice.corner(name) for name in args.corners] if args.corners else spice.corners()
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
             results = list(pool.map(lambda corner: characterise(corner, cells), chosen))

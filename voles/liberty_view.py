@@ -138,6 +138,10 @@ def timing_sense(senses):
 
 def write(corner, cells, arcs, leakage, areas, slews, loads, limits):
     """limits holds each combinational cell's max_capacitance in pF."""
+    flops = sorted(name for name, cell in cells.items() if isinstance(cell, library.Hand) and cell.flop)
+    if flops:
+        raise LibertyError(f"{', '.join(flops)}: the flip-flop's characterisation is not built yet, so no cell group "
+                           "is written for it")
     name, attributes, groups = header(corner, slews, loads)
     for cell_name in sorted(cells):
         cell = cells[cell_name]
