@@ -5,6 +5,9 @@ set out build/block
 
 file mkdir $out
 yosys read_liberty -lib $liberty
+
+# the flip-flop has no Liberty yet, so its functional model stands as a blackbox for its ports
+yosys read_verilog -lib verilog/hv_dfrbp_1.v
 yosys read_verilog -sv block/interlock.v
 yosys synth -flatten -top interlock
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from voles import template
+from voles import library, template
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build/block"
@@ -92,8 +92,22 @@ def test_straps_on_metal2_tracks():
 def test_synthesis_uses_every_row_cell():
     netlist = (BLOCK / "final.v").read_text()
     used = set(re.findall(r"^\s*(hv_\w+)\s+\S+\s*\(", netlist, re.M))
-    cells = {path.stem for path in (ROOT / "lef").glob("hv_*.lef")} - {TAP}
-    assert cells <= used
+    assert set(library.read()) - {TAP} <= used
+
+
+def flops(netlist):
+    """{instance: {pin: net}} of every hv_dfrbp_1 in a Verilog netlist."""
+    found = {}
+    for name, body in re.findall(r"^\s*hv_dfrbp_1\s+(\S+)\s*\((.*?)\);", netlist, re.M | re.S):
+        found[name.lstrip("\\")] = dict(re.findall(r"\.(\w+)\(([^()]*)\)", body))
+    return found
+
+
+def test_twenty_flops_on_clk_and_reset_n():
+    found = flops((BLOCK / "final.v").read_text())
+    assert len(found) == 20
+    assert all(pins.get("CLK") == "CLK" and pins.get("RESET_B") == "RESET_N" for pins in found.values())
+    assert sorted(pins.get("Q", "") for pins in found.values() if pins.get("Q", "").startswith("STATUS")) == [f"STATUS[{bit}]" for bit in range(4)]
 
 
 def test_taps_alone_meet_the_latchup_rules(tmp_path):

@@ -43,7 +43,7 @@ def test_streamed_block_has_every_port_labelled(tmp_path):
     ports = set()
     for width, name in re.findall(r"^\s*(?:input|output)\s+(?:\[(\d+):0\]\s+)?(\w+)", netlist, re.M):
         ports |= {f"{name}[{bit}]" for bit in range(int(width) + 1)} if width else {name}
-    assert len(ports) == 24
+    assert len(ports) == 26
     assert ports | {"VDD", "VSS"} <= labels
 
 
