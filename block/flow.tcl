@@ -31,14 +31,16 @@ make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.00 -y_pitch 0.42
 tapcell -distance 18 -tapcell_master $tap -endcap_master $tap
 
 # supply: Metal1 rails under every row edge and Metal2 straps on a Metal2 track. A strap wider
-# than 0.25 um takes the spacing of the edge track of the next cell's output pin, so it stays at 0.20
+# than 0.25 um takes the spacing of the edge track of the next cell's output pin, so it stays at 0.20.
+# One strap every 20.16 um leaves room for the flip-flop: a 34-site (16.32 um) stand-in found no legal
+# place between straps every 10.08 um (DPL-0036)
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins Metal2
 add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
-add_pdn_stripe -grid grid -layer Metal2 -width 0.20 -pitch 20.16 -offset 10.32 -spacing 9.88
+add_pdn_stripe -grid grid -layer Metal2 -width 0.20 -pitch 40.32 -offset 10.32 -spacing 19.96
 add_pdn_connect -grid grid -layers {Metal1 Metal2}
 pdngen
 

@@ -382,9 +382,10 @@ signoff's routed check. Each finding was then checked against the built block.
      - A strap pitch of 20 um is no multiple of the 0.48 um Metal2 pitch, and pdngen counts the offset
        from the core edge, so straps sat 0.04 um to 0.2 um off the Metal2 tracks.
      - minor
-     - Pitch 20.16 um and offset 10.32 um from the core edge, which sits on a site boundary, put every
-       strap's centre on a track.
-     - tests/test_block.py (every strap on a track and no wider than 0.25 um).
+     - Offset 10.32 um from the core edge, which sits on a site boundary, and one strap every 20.16 um
+       (pitch 40.32 um, 19.96 um between a VDD strap and the VSS strap beside it) put every strap's
+       centre on a track. A strap every 10.08 um left a 34-site flip-flop no legal place (DPL-0036).
+     - tests/test_block.py (every strap on a track, no wider than 0.25 um and 20.16 um from the next).
    * - B7
      - VDD and VSS had no block pins, so the block could not be fed from outside and LVS would not see
        them as ports.

@@ -88,6 +88,10 @@ def test_straps_on_metal2_tracks():
         assert int(width) / scale <= 0.25
         assert (int(x1) / scale - offset) / pitch == pytest.approx(round((int(x1) / scale - offset) / pitch), abs=1e-6)
 
+    # one strap every 20.16 um, so that a flip-flop of 34 sites (16.32 um) fits between two
+    centres = sorted({int(x1) / scale for _, x1, _ in straps})
+    assert [right - left for left, right in zip(centres, centres[1:])] == pytest.approx([20.16] * (len(centres) - 1))
+
 
 def test_synthesis_uses_every_row_cell():
     netlist = (BLOCK / "final.v").read_text()
