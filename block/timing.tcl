@@ -11,5 +11,20 @@ read_spef $out/final.spef
 read_sdc block/interlock.sdc
 
 report_parasitic_annotation -report_unannotated > $report
+
+# a cell that no Liberty holds is linked as a black box, through which nothing is timed
+set untimed {}
+foreach instance [get_cells *] {
+    if {[get_property $instance liberty_cell] eq "NULL"} {
+        lappend untimed "[get_full_name $instance] [get_property $instance ref_name]"
+    }
+}
+set file [open $report a]
+puts $file "Found [llength $untimed] instances without timing."
+foreach line [lsort $untimed] {
+    puts $file " $line"
+}
+close $file
+
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4 -group_path_count 1 >> $report
 report_checks -path_delay min -fields {slew cap input_pins} -digits 4 -group_path_count 1 >> $report

@@ -405,7 +405,7 @@ Review of the flip-flop work
 
 The drawing and the characterisation of hv_dfrbp_1 were put to one reviewer with the plan, the work
 orders, the facts of a schematic-level probe and the landed code. F3 belongs to the block's use of the
-flip-flop and comes with its layout, F2 and F4 to its characterisation, which come with its Liberty.
+flip-flop, F2 and F4 to its characterisation, which come with its Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -427,3 +427,14 @@ flip-flop and comes with its layout, F2 and F4 to its characterisation, which co
      - tests/test_switch.py and tests/test_agreement.py: the sequence of tests/cases/sequences, with
        captures of 1 into 0 and 0 into 1, against the Verilog model under Icarus; an unclocked keeper
        fighting the master's input gives X.
+   * - F3
+     - Registering every input and output of the interlock block before the flip-flop has a Liberty
+       leaves OpenSTA no input-to-output path, so block/timing.md and its tests fail.
+     - major
+     - EN and FAULT_N stay combinational to HS_ON and LS_ON, and block/timing.md times those paths until
+       the flip-flop's Liberty lands. OpenSTA links hv_dfrbp_1 as a black box, and block/timing.py
+       fails if any other cell goes without timing or a reported path starts or ends at a register.
+     - tests/test_timing.py on every ``make block`` in CI: test_enable_and_fault_are_timed_to_the_gate_commands
+       and the hand sum of the worst path at both corners, with an untimed logic cell and a path through
+       a register among the failing cases. The paths through the flip-flops are open
+       (``project:check:block_flop_timing``).

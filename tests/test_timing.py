@@ -1,5 +1,6 @@
 import bisect
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -15,8 +16,16 @@ timing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(timing)
 
 
-def report_text():
-    return (CASES / "interlock_typ.rpt").read_text()
+NONE_UNTIMED = "Found 0 instances without timing.\n"
+FLOPS_UNTIMED = "Found 2 instances without timing.\n channel[0].hs_stage1 hv_dfrbp_1\n channel[0].status hv_dfrbp_1\n"
+
+
+def report_text(untimed=NONE_UNTIMED):
+    """The case report with the section of instances without timing, which block/timing.tcl writes after the
+    annotation sections since the flip-flop came into the block."""
+    text = (CASES / "interlock_typ.rpt").read_text()
+    marker = "Found 0 partially unannotated drivers.\n"
+    return text.replace(marker, marker + untimed, 1)
 
 
 # parser
@@ -103,6 +112,71 @@ def test_empty_report_fails():
         timing.parse("")
 
 
+def test_missing_untimed_section_fails():
+    with pytest.raises(timing.TimingError, match="no section of instances without timing"):
+        timing.parse(report_text(untimed=""))
+
+
+@pytest.mark.parametrize("untimed", [
+    "Found 3 instances without timing.\n channel[0].hs_stage1 hv_dfrbp_1\n channel[0].status hv_dfrbp_1\n",
+    "Found 1 instances without timing.\n channel[0].status\n",
+])
+def test_garbled_untimed_section_fails(untimed):
+    with pytest.raises(timing.TimingError, match="expected . instances and their cells"):
+        timing.parse(report_text(untimed))
+
+
+# cells without timing
+
+def test_untimed_flops_read_and_pass():
+    report = timing.parse(report_text(FLOPS_UNTIMED))
+    assert report.untimed == [("channel[0].hs_stage1", "hv_dfrbp_1"), ("channel[0].status", "hv_dfrbp_1")]
+    timing.check_untimed(report)
+
+
+@pytest.mark.parametrize("untimed", [
+    "Found 2 instances without timing.\n channel[0].status hv_dfrbp_1\n _29_ hv_inv_1\n",
+    "Found 2 instances without timing.\n _29_ hv_inv_1\n channel[0].status hv_dfrbp_1\n",
+])
+def test_untimed_logic_cell_fails(untimed):
+    report = timing.parse(report_text(untimed))
+    with pytest.raises(timing.TimingError, match=r"instances without timing: _29_ \(hv_inv_1\)$"):
+        timing.check_untimed(report)
+
+
+def test_document_says_what_is_not_timed():
+    flops = timing.parse(report_text(FLOPS_UNTIMED))
+    text = " ".join(timing.untimed_text({corner: flops for corner in timing.CORNERS}))
+    assert "hv_dfrbp_1 has no Liberty yet" in text and "its 2 instances" in text and "not timed" in text
+    none = timing.parse(report_text())
+    assert timing.untimed_text({corner: none for corner in timing.CORNERS}) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corners_listing_different_untimed_instances_fail(order):
+    reports = [timing.parse(report_text(FLOPS_UNTIMED)), timing.parse(report_text())]
+    with pytest.raises(timing.TimingError, match="different instances without timing"):
+        timing.untimed_text(dict(zip(timing.CORNERS, reports[order:] + reports[:order])))
+
+
+# input-to-output paths
+
+def test_case_paths_run_from_input_to_output():
+    timing.check_paths(timing.parse(report_text()))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Startpoint: EN (input port clocked by virtual)", "Startpoint: channel[0].hs_stage2 (rising edge-triggered flip-flop clocked by CLK)"),
+    ("Endpoint: LS_ON[0] (output port clocked by virtual)", "Endpoint: channel[0].status (rising edge-triggered flip-flop clocked by CLK)"),
+])
+def test_path_through_a_register_fails(old, new):
+    text = report_text()
+    assert old in text
+    report = timing.parse(text.replace(old, new, 1))
+    with pytest.raises(timing.TimingError, match="not from an input port to an output port"):
+        timing.check_paths(report)
+
+
 # annotation
 
 def test_unannotated_tie_output_and_supplies_pass():
@@ -183,6 +257,18 @@ def test_worst_delay_against_hand_sum(corner):
     library = Library(ROOT / f"lib/voles_hv_{corner}.lib")
     total = hand_sum(report, library, 0.075)
     assert total == pytest.approx(report.path("max").arrival, rel=0.02)
+
+
+@pytest.mark.parametrize("corner", timing.CORNERS)
+def test_enable_and_fault_are_timed_to_the_gate_commands(corner):
+    """The flip-flops have no Liberty yet, so the block keeps timed paths only while EN and FAULT_N reach
+    HS_ON and LS_ON through logic alone."""
+    path = BLOCK / f"timing_{corner}.rpt"
+    assert path.is_file(), f"{path} is missing: run make block"
+    report = timing.parse(path.read_text())
+    for kind in ("max", "min"):
+        found = report.path(kind)
+        assert found.start in ("EN", "FAULT_N") and re.fullmatch(r"(HS|LS)_ON\[\d\]", found.end), timing.route(found)
 
 
 def test_hand_sum_catches_a_swapped_edge():
