@@ -35,7 +35,9 @@ that characterisation simulates.
 | hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 6 | 7 | 15.52 |
 | hv_tie_1 | L_HI = 1, L_LO = 0 | 4 | 5 | 11.09 |
 | hv_tap_1 | NWell tie to VDD, substrate tie to VSS | 0 | 1 | 2.22 |
+| hv_dfrbp_1 | Q = D at the rising edge of CLK, Q = 0 while RESET_B is low, Q_N = !Q | 32 | pending | pending |
 
+The width and area of hv_dfrbp_1 are entered once its layout is drawn.
 The area is the outline, the SIZE of the cell's LEF (width by the 4.62 um row height), which is also the
 Liberty area. signoff's spec rows read a larger area from the bounding box of the GDS, which takes in the
 NWell and ThickGateOx drawn beyond the outline (a `tool:` row of `signoff/pending`).
@@ -103,6 +105,10 @@ given for every input state. The Verilog path delays are the cell_rise and cell_
 75 ps and 10 fF of the typical Liberty, as each model's first lines state. The timed run is in
 `doc/characterisation.md`.
 
+The flip-flop hv_dfrbp_1 is not characterised yet. `make lib` leaves it out with a line that says so, the
+Liberty files hold no cell for it, and its Verilog model is functional, without path delays or timing
+checks. Any other hand cell with inputs still stops the run.
+
 ## Datasheets
 
 The benches in `benches/datasheet/` print what the specification's rows bind at both corners:
@@ -126,28 +132,43 @@ routed block, by the LVS of signoff's routed check, which compares every transis
 ## Routed block
 
 `make block` builds the cross-conduction interlock of a four-channel half-bridge gate driver in
-`build/block/` and times it. An output is on only while its own input is high, the other input of its
-channel is low, EN is high and FAULT_N is high.
+`build/block/` and times it. An output is on only while its own synchronised request is high, the other
+request of its channel is low, EN is high and FAULT_N is high.
 
 | port | direction | function |
 |---|---|---|
+| CLK | input | clock of every register |
+| RESET_N | input | asynchronous active-low clear of every register |
 | HS_IN[3:0], LS_IN[3:0] | input | high-side and low-side requests of each channel |
 | EN, FAULT_N | input | enable, and the active-low fault of the driver |
 | HS_ON[3:0], LS_ON[3:0] | output | the gate commands |
-| STATUS[3:0] | output | high while both requests of a channel are high at once |
+| STATUS[3:0] | output | high while both synchronised requests of a channel were high at the last CLK edge |
 | REV[1:0] | output | die revision, 2'b10 |
 
-Each channel's permit, !((HS_IN & LS_IN) | !(EN & FAULT_N)), is one hv_aoi21_1 instantiated in
-`block/interlock.v`, because abc does not find that form. The revision gives hv_tie_1 both of its
-outputs through Yosys's hilomap. The library has no buffer yet, and abc's default mapper needs one, so
-`block/synth.tcl` maps with abc's older `map`.
+Every register is an hv_dfrbp_1 on CLK, cleared while RESET_N is low, so the block holds 20 of them.
 
-`block/flow.tcl` (OpenROAD) places the 31 cells in four rows of voles_hv_site, 45 um long, at 30%
-utilisation. It makes the template's tracks, puts hv_tap_1 at both ends of every row and every 36 um
-by `tapcell -distance 18`, draws Metal1 rails with 0.20 um Metal2 straps on Metal2 tracks, places, fills every gap
-with hv_tap_1 and routes on Metal2 to Metal5. It stops if the router leaves a violation or
-`check_antennas` finds one. `block/stream.py` writes the GDS from the routed DEF with the kit's layer map
-and each cell's own GDS, which signoff's routed check judges with the kit's DRC deck and LVS.
+| register (each channel) | D | Q |
+|---|---|---|
+| hs_stage1, then hs_stage2 | HS_IN[i] | hs[i], the synchronised high-side request |
+| ls_stage1, then ls_stage2 | LS_IN[i] | ls[i], the synchronised low-side request |
+| status | hs[i] & ls[i] | STATUS[i] |
+
+EN and FAULT_N bypass the registers and reach HS_ON and LS_ON through logic alone, so that a fault or a
+disable acts at once. Each channel's permit, !((hs & ls) | !(EN & FAULT_N)), is one hv_aoi21_1, and
+HS_ON = hs & permit, LS_ON = ls & permit. The permit and the registers are instantiated in
+`block/interlock.v`, the permit because abc does not find that form and the registers because Yosys cannot
+map a register to a cell with no Liberty. `block/synth.tcl` reads the flip-flop's functional model,
+`verilog/hv_dfrbp_1.v`, as a blackbox. The revision gives hv_tie_1 both of its outputs through Yosys's
+hilomap. The library has no buffer yet, and abc's default mapper needs one, so `block/synth.tcl` maps with
+abc's older `map`.
+
+`block/flow.tcl` (OpenROAD) places the 51 cells, 20 of them hv_dfrbp_1, in rows of voles_hv_site at 30%
+utilisation, in a core twice as wide as it is high. It makes the template's tracks, puts hv_tap_1 at both
+ends of every row and every 36 um by `tapcell -distance 18`, draws Metal1 rails with 0.20 um Metal2 straps
+on Metal2 tracks, one every 20.16 um so that the flip-flop fits between two, places, fills every gap with
+hv_tap_1 and routes on Metal2 to Metal5. It stops if the router leaves a violation or `check_antennas`
+finds one. `block/stream.py` writes the GDS from the routed DEF with the kit's layer map and each cell's
+own GDS, which signoff's routed check judges with the kit's DRC deck and LVS.
 
 `block/latchup.py` measures the worst distance from any P+ Activ in NWell to a contacted NWell tie of the
 same well, and from any N+ Activ to a contacted substrate tie, against the 20 um of rules LU.a and
@@ -155,6 +176,11 @@ LU.b (SG13G2 Layout Rules, section 7.2.2), in a straight line. The kit runs LU.b
 as a test that each NMOS diffusion touches the grown ties, and LU.a only in its maximal deck. OpenRCX extracts the
 parasitics with the kit's nominal rules, OpenSTA times the block at both corners with 75 ps input slews
 and 10 fF output loads, and `make docs` copies the result to `block/timing.md`.
+
+Until hv_dfrbp_1 has a Liberty, OpenSTA links it as a black box and paths through the registers are not
+timed. `block/timing.md` then gives the paths from EN and FAULT_N to HS_ON and LS_ON, and
+`block/timing.py` fails if any other cell goes without timing or a reported path starts or ends at a
+register.
 
 ## Row
 
