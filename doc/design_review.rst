@@ -382,9 +382,10 @@ signoff's routed check. Each finding was then checked against the built block.
      - A strap pitch of 20 um is no multiple of the 0.48 um Metal2 pitch, and pdngen counts the offset
        from the core edge, so straps sat 0.04 um to 0.2 um off the Metal2 tracks.
      - minor
-     - Pitch 20.16 um and offset 10.32 um from the core edge, which sits on a site boundary, put every
-       strap's centre on a track.
-     - tests/test_block.py (every strap on a track and no wider than 0.25 um).
+     - Offset 10.32 um from the core edge, which sits on a site boundary, and one strap every 20.16 um
+       (pitch 40.32 um, 19.96 um between a VDD strap and the VSS strap beside it) put every strap's
+       centre on a track. A strap every 10.08 um left a 34-site flip-flop no legal place (DPL-0036).
+     - tests/test_block.py (every strap on a track, no wider than 0.25 um and 20.16 um from the next).
    * - B7
      - VDD and VSS had no block pins, so the block could not be fed from outside and LVS would not see
        them as ports.
@@ -404,7 +405,7 @@ Review of the flip-flop work
 
 The drawing and the characterisation of hv_dfrbp_1 were put to one reviewer with the plan, the work
 orders, the facts of a schematic-level probe and the landed code. F3 belongs to the block's use of the
-flip-flop and comes with its layout, F2 and F4 to its characterisation, which come with its Liberty.
+flip-flop, F2 and F4 to its characterisation, which come with its Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -426,3 +427,14 @@ flip-flop and comes with its layout, F2 and F4 to its characterisation, which co
      - tests/test_switch.py and tests/test_agreement.py: the sequence of tests/cases/sequences, with
        captures of 1 into 0 and 0 into 1, against the Verilog model under Icarus; an unclocked keeper
        fighting the master's input gives X.
+   * - F3
+     - Registering every input and output of the interlock block before the flip-flop has a Liberty
+       leaves OpenSTA no input-to-output path, so block/timing.md and its tests fail.
+     - major
+     - EN and FAULT_N stay combinational to HS_ON and LS_ON, and block/timing.md times those paths until
+       the flip-flop's Liberty lands. OpenSTA links hv_dfrbp_1 as a black box, and block/timing.py
+       fails if any other cell goes without timing or a reported path starts or ends at a register.
+     - tests/test_timing.py on every ``make block`` in CI: test_enable_and_fault_are_timed_to_the_gate_commands
+       and the hand sum of the worst path at both corners, with an untimed logic cell and a path through
+       a register among the failing cases. The paths through the flip-flops are open
+       (``project:check:block_flop_timing``).
