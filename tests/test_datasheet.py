@@ -141,6 +141,22 @@ def test_cell_without_bench(root):
     assert "L_HI = 1 and L_LO = 0" in tie
 
 
+def test_flip_flop_is_left_out_with_a_line(root, capsys):
+    with (root / "library.yaml").open("a") as library:
+        library.write("  hv_dfrbp_1:\n    netlist: cells/hv_dfrbp_1.cdl\n    macro: macros/hv_dfrbp_1.rb\n"
+                      "    flop: {clock: CLK, data: D, clear: RESET_B, q: Q, q_n: Q_N}\n")
+    assert "hv_dfrbp_1" not in documents(root)
+    assert capsys.readouterr().out.count("hv_dfrbp_1: no datasheet") == 1
+
+
+def test_cell_missing_from_the_liberty_fails(root):
+    with (root / "library.yaml").open("a") as library:
+        library.write("  hv_buf_9:\n    netlist: cells/hv_tie_1.cdl\n    macro: macros/hv_tie_1.rb\n"
+                      "    outputs: {L_HI: 1, L_LO: 0}\n")
+    with pytest.raises(DatasheetError, match="no cell hv_buf_9"):
+        documents(root)
+
+
 # area
 
 def test_area_from_lef_size(root):

@@ -529,6 +529,9 @@ def collect(run_folder, config_path=CONFIG, library_path=library.PATH, root=ROOT
         raise DatasheetError(f"{library_path}: {error}") from None
     sheets = []
     for name, cell in cells.items():
+        if getattr(cell, "flop", None):
+            print(f"{name}: no datasheet, the flip-flop's characterisation is not built yet")
+            continue
         kind = getattr(cell, "kind", "CORE")
         sheets.append(sheet(config, run, values, liberties, root, name, kind))
     return config, run, sheets

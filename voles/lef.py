@@ -50,14 +50,21 @@ def connected(region, seeds):
 
 
 def antenna(layout, cell, pin_metal):
-    """(gate area, diffusion area) in um2 reached from a pin's Metal1 through contacts."""
+    """(gate area, diffusion area) in um2 of a pin's net: its Metal1 and every piece of poly and Metal1 that
+    poly contacts join to it, as in a flip-flop whose pin reaches some of its gates through a gate column."""
     shapes = lambda name: db.Region(cell.begin_shapes_rec(layer(layout, name)))
-    activ, poly, cont = shapes("Activ"), shapes("GatPoly"), shapes("Cont")
-    contacts = cont.interacting(pin_metal)
-    gates = poly & activ
-    poly_pieces = connected(poly, contacts - activ)
-    gate_area = (gates & poly_pieces).area()
-    diffusion = connected(activ - poly, contacts & activ)
+    activ, poly, cont = shapes("Activ"), shapes("GatPoly").merged(), shapes("Cont")
+    metal = shapes("Metal1").merged()
+    links = cont - activ
+    net_metal, net_poly = metal.interacting(pin_metal), db.Region()
+    while True:
+        grown_poly = poly.interacting(links.interacting(net_metal))
+        grown_metal = metal.interacting(links.interacting(grown_poly)) + metal.interacting(pin_metal)
+        if grown_poly.area() == net_poly.area() and grown_metal.merged().area() == net_metal.merged().area():
+            break
+        net_metal, net_poly = grown_metal.merged(), grown_poly
+    gate_area = ((poly & activ) & net_poly).area()
+    diffusion = connected(activ - poly, cont.interacting(net_metal) & activ)
     scale = layout.dbu ** 2
     return gate_area * scale, diffusion.area() * scale
 
