@@ -32,8 +32,8 @@ tapcell -distance 18 -tapcell_master $tap -endcap_master $tap
 
 # supply: Metal1 rails under every row edge and Metal2 straps on a Metal2 track. A strap wider
 # than 0.25 um takes the spacing of the edge track of the next cell's output pin, so it stays at 0.20.
-# One strap every 20.16 um leaves room for the flip-flop: a 34-site (16.32 um) stand-in found no legal
-# place between straps every 10.08 um (DPL-0036)
+# One strap every 20.16 um leaves room for hv_dfrbp_1, which is 34 sites (16.32 um): a stand-in of that
+# width found no legal place between straps every 10.08 um (DPL-0036)
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect

@@ -35,9 +35,8 @@ that characterisation simulates.
 | hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 6 | 7 | 15.52 |
 | hv_tie_1 | L_HI = 1, L_LO = 0 | 4 | 5 | 11.09 |
 | hv_tap_1 | NWell tie to VDD, substrate tie to VSS | 0 | 1 | 2.22 |
-| hv_dfrbp_1 | Q = D at the rising edge of CLK, Q = 0 while RESET_B is low, Q_N = !Q | 32 | pending | pending |
+| hv_dfrbp_1 | Q = D at the rising edge of CLK, Q = 0 while RESET_B is low, Q_N = !Q | 32 | 34 | 75.40 |
 
-The width and area of hv_dfrbp_1 are entered once its layout is drawn.
 The area is the outline, the SIZE of the cell's LEF (width by the 4.62 um row height), which is also the
 Liberty area. signoff's spec rows read a larger area from the bounding box of the GDS, which takes in the
 NWell and ThickGateOx drawn beyond the outline (a `tool:` row of `signoff/pending`).
@@ -48,6 +47,15 @@ exists, hv_tap_1 also fills every gap, so taps abut taps.
 
 In hv_tie_1 the diode-connected MN0 and MP0 hold the gates of MP1 and MN1 near the rails, so both
 outputs come from drains and no gate sits on a rail.
+
+hv_dfrbp_1 is a master-slave flip-flop with transmission gates, and its loops are closed by clocked
+devices. CLK drives one inverter (clkn), which drives a second (clkp). RESET_B acts through NAND gates
+in both latches. Its 16 poly columns carry the gates in pairs, and four of them are cut between the
+strips, so that the NMOS gate takes one clock and the PMOS gate the other. The n strip breaks twice and
+the p strip four times. The inner wiring is Metal1 and poly only, on eleven named tracks of the macro,
+and several nets (m, mb, s, sb and clkn) pass from one strip to the other through their own gate
+columns, so that other nets can cross between them. Every NMOS of the flip-flop is 1.0 um wide, the
+series pairs included, which keeps a Metal1 track free over the n strip above the rail contacts.
 
 ## Views
 
