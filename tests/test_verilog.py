@@ -329,3 +329,12 @@ def test_models_still_need_the_liberty_of_other_cells(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="has no hv_fill_1; make views"):
         cli.models(library.read(flop_library(tmp_path, extra=extra)))
     assert not (tmp_path / "views").exists()
+
+
+def test_views_with_a_missing_hand_macro_say_so(tmp_path, monkeypatch, capsys):
+    extra = "  hv_fill_1:\n    netlist: cells/hv_tap_1.cdl\n    macro: macros/hv_fill_1.rb\n"
+    cells = library.read(flop_library(tmp_path, extra=extra))
+    monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
+    monkeypatch.setattr(cli.library, "read", lambda: cells)
+    assert cli.main(["views"]) == 1
+    assert "hv_fill_1.rb" in capsys.readouterr().err

@@ -107,7 +107,7 @@ def main(argv=None):
             install(args.views)
         elif args.command == "order":
             order(cells, args.names)
-    except (library.LibraryError, layout.LayoutError, ValueError) as error:
+    except (library.LibraryError, layout.LayoutError, ValueError, OSError) as error:
         print(f"voles: {error}", file=sys.stderr)
         return 1
     return 0
