@@ -2,26 +2,28 @@
 
 # Timing of the interlock block
 
-The routed interlock block (block/interlock.v, four channels) is timed by OpenSTA at each corner with that corner's Liberty of the library and the parasitics that OpenRCX extracts from the routed database. OpenRCX reads the kit's nominal rule set, IHP_rcx_patterns.rules, at both corners, the one set that the kit's own flow set-up enables. The block has no register, so a virtual clock of 10 ns (block/interlock.sdc) only gives its input-to-output paths a reference. Every input has a 75 ps slew and every output a 10 fF load, the datasheet's condition.
+The routed interlock block (block/interlock.v, four channels) is timed by OpenSTA at each corner with that corner's Liberty of the library and the parasitics that OpenRCX extracts from the routed database. OpenRCX reads the kit's nominal rule set, IHP_rcx_patterns.rules, at both corners, the one set that the kit's own flow set-up enables. CLK is declared with a period of 10 ns, and a virtual clock of the same period gives the input-to-output paths their reference (block/interlock.sdc). Every input has a 75 ps slew and every output a 10 fF load, the datasheet's condition.
+
+hv_dfrbp_1 has no Liberty yet, so OpenSTA links its 20 instances, the synchronisers of HS_IN and LS_IN and the STATUS register, as black boxes, and paths through the flip-flops are not timed. The timed paths run from EN and FAULT_N through each channel's permit to HS_ON and LS_ON and pass no register. The pins of a black box have no direction, so the nets that the flip-flops drive count no driver in the annotation check.
 
 | corner | worst input-to-output delay (ns) | path | shortest (ns) | path |
 |---|---|---|---|---|
-| typ_3p30V_25C | 0.593 | EN to HS_ON[3] | 0.153 | LS_IN[1] to STATUS[1] |
-| slow_3p00V_125C | 0.874 | EN to HS_ON[0] | 0.228 | LS_IN[1] to STATUS[1] |
+| typ_3p30V_25C | 0.684 | EN to HS_ON[1] | 0.488 | FAULT_N to HS_ON[3] |
+| slow_3p00V_125C | 1.017 | EN to HS_ON[1] | 0.746 | FAULT_N to HS_ON[3] |
 
 The worst path at slow_3p00V_125C, stage by stage:
 
 | pin | cell | edge | load (fF) | slew (ps) | delay (ps) |
 |---|---|---|---|---|---|
-| EN | in | fall | 4.8 | 75.0 | 0.0 |
-| _36_/A | hv_nand2_1 | fall |  | 75.1 | 0.1 |
-| _36_/Y | hv_nand2_1 | rise | 22.4 | 374.8 | 313.3 |
-| channel[0].gate/B1 | hv_aoi21_1 | rise |  | 374.8 | 1.3 |
-| channel[0].gate/Y | hv_aoi21_1 | fall | 9.5 | 205.7 | 246.4 |
-| _28_/B | hv_nand2_1 | fall |  | 205.7 | 0.6 |
-| _28_/Y | hv_nand2_1 | rise | 4.6 | 118.0 | 147.4 |
-| _29_/A | hv_inv_1 | rise |  | 118.0 | 0.3 |
-| _29_/Y | hv_inv_1 | fall | 11.5 | 158.4 | 164.7 |
-| HS_ON[0] | out | fall |  | 158.4 | 0.3 |
+| EN | in | fall | 5.6 | 75.0 | 0.0 |
+| _40_/A | hv_nand2_1 | fall |  | 75.2 | 0.1 |
+| _40_/Y | hv_nand2_1 | rise | 25.9 | 426.2 | 349.0 |
+| channel[1].gate/B1 | hv_aoi21_1 | rise |  | 426.2 | 2.2 |
+| channel[1].gate/Y | hv_aoi21_1 | fall | 11.5 | 236.4 | 280.3 |
+| _24_/A | hv_nand2_1 | fall |  | 236.4 | 0.3 |
+| _24_/Y | hv_nand2_1 | rise | 6.5 | 160.9 | 202.5 |
+| _25_/A | hv_inv_1 | rise |  | 160.9 | 0.4 |
+| _25_/Y | hv_inv_1 | fall | 12.0 | 166.4 | 181.1 |
+| HS_ON[1] | out | fall |  | 166.4 | 0.8 |
 
-Run: `make block` on 2026-12-20 04:11 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest 73d68a866d92 (netlist, parasitics and both Liberty files).
+Run: `make block` on 2026-12-20 13:48 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest 0e112b5cc1e2 (netlist, parasitics and both Liberty files).
