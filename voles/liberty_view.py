@@ -1,6 +1,7 @@
 """Liberty text of one corner, written with liberty-parser's groups."""
 
 import itertools
+import math
 import re
 from pathlib import Path
 
@@ -75,6 +76,12 @@ def header(corner, slews, loads):
     return name, [Attribute(key, value) for key, value in attributes], groups
 
 
+def constraint_template(slews):
+    return Group("lu_table_template", ["constraint_3x3"], [
+        Attribute("variable_1", "constrained_pin_transition"), Attribute("variable_2", "related_pin_transition"),
+        Attribute("index_1", [quoted(numbers(slews))]), Attribute("index_2", [quoted(numbers(slews))])])
+
+
 def leakage_groups(states):
     """cell_leakage_power (the mean over states) and one leakage_power group a state, in pW."""
     mean = sum(power for _, power in states) / len(states) * 1e12
@@ -136,22 +143,183 @@ def timing_sense(senses):
     return f"{switching.pop()}_unate" if len(switching) == 1 else "non_unate"
 
 
-def write(corner, cells, arcs, leakage, areas, slews, loads, limits):
-    """limits holds each combinational cell's max_capacitance in pF."""
-    flops = sorted(name for name, cell in cells.items() if isinstance(cell, library.Hand) and cell.flop)
-    if flops:
-        raise LibertyError(f"{', '.join(flops)}: the flip-flop's characterisation is not built yet, so no cell group "
+def place(keys):
+    return " ".join("/".join(map(str, key)) if isinstance(key, tuple) else str(key) for key in keys)
+
+
+def lookup(name, data, *keys):
+    """data[keys[0]][keys[1]]... of a flip-flop's characterisation, or LibertyError naming the first key missing."""
+    value = data
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise LibertyError(f"{name}: the characterisation has no {place(keys[:depth + 1])}")
+        value = value[key]
+    return value
+
+
+def finite(name, value, keys):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{name}: {place(keys)} is {value!r}, not a number")
+    return float(value)
+
+
+def whole(name, values, keys, shape):
+    """A table, {(row, column): value} or {row: value}, checked to hold a number at every point of shape."""
+    points = set(itertools.product(*map(range, shape))) if len(shape) == 2 else set(range(shape[0]))
+    if not isinstance(values, dict) or set(values) != points:
+        raise LibertyError(f"{name}: {place(keys)} does not hold the {'x'.join(map(str, shape))} points of its table")
+    for point, value in values.items():
+        finite(name, value, (*keys, point))
+    return values
+
+
+def pairs(name, values, keys):
+    """A list of (state, figure) pairs, each state a {pin: level} dict."""
+    if not isinstance(values, (list, tuple)) or not all(isinstance(pair, (list, tuple)) and len(pair) == 2
+                                                      and isinstance(pair[0], dict) for pair in values):
+        raise LibertyError(f"{name}: {place(keys)} is not a list of (state, figures)")
+    return values
+
+
+def max_capacitance(transitions, loads, limit):
+    """The least load in pF at which one of the transition tables {(slew, load): ns} reaches limit ns, read linearly
+    between load points, or the greatest load where none does."""
+    least = loads[-1]
+    for values in transitions:
+        for row in sorted({row for row, _ in values}):
+            line = [values[(row, column)] for column in range(len(loads))]
+            if line[0] > limit:
+                raise LibertyError(f"the transition at the least load exceeds {limit} ns")
+            for column in range(1, len(loads)):
+                if line[column] > limit:
+                    share = (limit - line[column - 1]) / (line[column] - line[column - 1])
+                    least = min(least, loads[column - 1] + share * (loads[column] - loads[column - 1]))
+                    break
+    return least
+
+
+# Q_N rises as the clear acts, and it is written as a preset arc, since OpenSTA reads only the fall tables of a
+# clear arc and would drop its rise without a warning.
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+FLOP_DELAYS = {
+    ("state", "clock"): ("rising_edge", "non_unate", DELAY_TABLES, ("rise_power", "fall_power")),
+    ("state", "clear"): ("clear", "positive_unate", ("cell_fall", "fall_transition"), ("fall_power",)),
+    ("inverse", "clock"): ("rising_edge", "non_unate", DELAY_TABLES, ("rise_power", "fall_power")),
+    ("inverse", "clear"): ("preset", "negative_unate", ("cell_rise", "rise_transition"), ("rise_power",)),
+}
+FLOP_CHECKS = {
+    "data": (("setup_rising", ("rise_constraint", "fall_constraint")), ("hold_rising", ("rise_constraint", "fall_constraint"))),
+    "clear": (("recovery_rising", ("rise_constraint",)), ("removal_rising", ("rise_constraint",))),
+}
+FLOP_WIDTHS = {"clock": ("high", "low"), "clear": ("low",)}
+STATES = ("IQ", "IQN")
+
+
+def flop(cell, data, slews, loads):
+    """The cell group of a D flip-flop with an active-low clear, from its characterisation."""
+    name, pins = cell.name, cell.flop
+    roles = {"clock": pins.clock, "data": pins.data, "clear": pins.clear}
+    for key, wanted in (("slews", slews), ("loads", loads)):
+        if tuple(lookup(name, data, key)) != tuple(wanted):
+            raise LibertyError(f"{name}: its {key} {tuple(data[key])} are not the library's {tuple(wanted)}")
+    steps = tuple(lookup(name, data, "constraint_slews"))
+    size = (len(slews), len(loads))
+
+    states = pairs(name, lookup(name, data, "leakage"), ("leakage",))
+    attributes, groups = leakage_groups([(state, finite(name, power, ("leakage", plain(when(state))))) for state, power in states])
+    groups.append(Group("ff", list(STATES), [Attribute("next_state", quoted(pins.data)), Attribute("clocked_on", quoted(pins.clock)),
+                                             Attribute("clear", quoted(f"!{pins.clear}"))]))
+
+    for role, pin in roles.items():
+        capacitance = {kind: finite(name, lookup(name, data, "pins", pin, kind), ("pins", pin, kind))
+                       for kind in ("rise_capacitance", "fall_capacitance")}
+        group = Group("pin", [pin], [Attribute("direction", "input")])
+        if role == "clock":
+            group.attributes.append(Attribute("clock", "true"))
+        if role == "data":
+            group.attributes.append(Attribute("nextstate_type", "data"))
+        group.attributes += [Attribute("capacitance", f"{max(capacitance.values()):.6g}"),
+                             *(Attribute(kind, f"{value:.6g}") for kind, value in capacitance.items()),
+                             Attribute("max_transition", f"{slews[-1]:g}")]
+        for level in FLOP_WIDTHS.get(role, ()):
+            width = finite(name, lookup(name, data, "widths", (pin, level)), ("widths", (pin, level)))
+            group.attributes.append(Attribute(f"min_pulse_width_{level}", f"{width:.6g}"))
+        for timing_type, kinds in FLOP_CHECKS.get(role, ()):
+            keys = ("constraints", (pin, timing_type))
+            tables = [table(kind, "constraint_3x3", steps, steps,
+                            whole(name, lookup(name, data, *keys, kind), (*keys, kind), (len(steps), len(steps))))
+                      for kind in kinds]
+            group.groups.append(Group("timing", [], [Attribute("related_pin", quoted(pins.clock)), Attribute("timing_type", timing_type)],
+                                      tables))
+        keys = ("input_power", pin)
+        for number, (state, energies) in enumerate(pairs(name, lookup(name, data, *keys), keys)):
+            tables = [passive(kind, slews, whole(name, energies.get(kind) if isinstance(energies, dict) else None,
+                                                 (*keys, number, kind), (len(slews),)))
+                      for kind in ("rise_power", "fall_power")]
+            group.groups.append(Group("internal_power", [], [Attribute("when", when(state))] if state else [], tables))
+        groups.append(group)
+
+    for output, state in ((pins.q, "state"), (pins.q_n, "inverse")):
+        group = Group("pin", [output], [Attribute("direction", "output"), Attribute("function", quoted(STATES[state == "inverse"]))])
+        transitions = []
+        for role in ("clock", "clear"):
+            related = roles[role]
+            timing_type, sense, delays, energies = FLOP_DELAYS[state, role]
+            keys = ("arcs", (related, output))
+            tables = {kind: whole(name, lookup(name, data, *keys, kind), (*keys, kind), size) for kind in delays + energies}
+            transitions += [tables[kind] for kind in delays if kind.endswith("transition")]
+            group.groups.append(Group("timing", [], [Attribute("related_pin", quoted(related)), Attribute("timing_sense", sense),
+                                                     Attribute("timing_type", timing_type)],
+                                      [table(kind, "delay_7x7", slews, loads, tables[kind]) for kind in delays]))
+            group.groups.append(Group("internal_power", [], [Attribute("related_pin", quoted(related))],
+                                      [table(kind, "energy_7x7", slews, loads, tables[kind]) for kind in energies]))
+        try:
+            limit = max_capacitance(transitions, loads, slews[-1])
+        except LibertyError as error:
+            raise LibertyError(f"{name}/{output}: {error}") from None
+        group.attributes.append(Attribute("max_capacitance", f"{limit:.4g}"))
+        groups.append(group)
+
+    area = finite(name, lookup(name, data, "area"), ("area",))
+    return Group("cell", [name], [Attribute("area", f"{area:.6g}"), *attributes], groups)
+
+
+def write(corner, cells, arcs, leakage, areas, slews, loads, limits, flops=None):
+    """limits holds each combinational cell's max_capacitance in pF, flops each flip-flop's characterisation by name."""
+    flops = flops or {}
+    flop_cells = sorted(name for name, cell in cells.items() if isinstance(cell, library.Hand) and cell.flop)
+    missing = [name for name in flop_cells if name not in flops]
+    if missing:
+        raise LibertyError(f"{', '.join(missing)}: the flip-flop's characterisation is not built yet, so no cell group "
                            "is written for it")
+    strangers = sorted(set(flops) - set(flop_cells))
+    if strangers:
+        raise LibertyError(f"{', '.join(strangers)}: characterised as a flip-flop, and not a flip-flop of the cells written")
+    for name in flop_cells:
+        if name in areas and abs(areas[name] - flops[name].get("area", areas[name])) > 1e-6 * areas[name]:
+            raise LibertyError(f"{name}: area {flops[name]['area']} um2 in its characterisation, {areas[name]} um2 from its LEF")
     name, attributes, groups = header(corner, slews, loads)
+    if flop_cells:
+        steps = {tuple(lookup(cell_name, flops[cell_name], "constraint_slews")) for cell_name in flop_cells}
+        if len(steps) != 1:
+            raise LibertyError(f"{', '.join(flop_cells)}: the flip-flops' constraint_slews differ, and the library has one template")
+        groups.append(constraint_template(steps.pop()))
     for cell_name in sorted(cells):
         cell = cells[cell_name]
         if isinstance(cell, library.Generated):
             groups.append(combinational(cell, arcs, leakage[cell_name], areas[cell_name], slews, loads, limits[cell_name]))
+        elif cell.flop:
+            groups.append(flop(cell, flops[cell_name], slews, loads))
         elif cell.outputs:
             groups.append(constant(cell, leakage[cell_name], areas[cell_name]))
         else:
             groups.append(physical(cell, leakage[cell_name], areas[cell_name]))
-    return f"/* {HEADER.format(corner=corner.name)} */\n" + str(Group("library", [name], attributes, groups)) + "\n"
+    text = f"/* {HEADER.format(corner=corner.name)} */\n" + str(Group("library", [name], attributes, groups)) + "\n"
+    if flop_cells:
+        found = faults(text, (len(slews), len(loads)))
+        if found:
+            raise LibertyError("the written Liberty lacks: " + "; ".join(found))
+    return text
 
 
 def plain(value):
@@ -264,10 +432,121 @@ def held_power(name, pins, logic, inputs):
     return found
 
 
+def table_faults(where, owner, kinds, size):
+    """Faults of owner's tables of kinds: one of each, numbers only, size (rows, columns), or, where size is None,
+    as many rows and columns as the table's own index_1 and index_2."""
+    found = []
+    for kind in kinds:
+        groups = owner.get_groups(kind)
+        if len(groups) != 1:
+            found.append(f"{where}: {len(groups)} {kind} tables")
+            continue
+        try:
+            values = grid(groups[0])
+            wanted = size or tuple(len(plain(groups[0].get(key)[0]).split(",")) for key in ("index_1", "index_2"))
+        except ValueError:
+            found.append(f"{where}: {kind} holds a value that is not a number")
+            continue
+        except (TypeError, IndexError):
+            found.append(f"{where}: {kind} has no index_1 and index_2")
+            continue
+        if (len(values), *{len(row) for row in values}) != wanted:
+            found.append(f"{where}: {kind} is not {wanted[0]}x{wanted[1]}")
+    return found
+
+
+def flop_faults(name, cell, pins, inputs, size):
+    """Faults of a flip-flop with an active-low clear: its ff group, its arcs with their timing types, its setup, hold,
+    recovery and removal, its pulse widths, its own power on every pin and its leakage in every state."""
+    groups = cell.get_groups("ff")
+    if len(groups) != 1 or len(groups[0].args) != 2:
+        return [f"{name}: {len(groups)} ff groups" if len(groups) != 1 else f"{name}: the ff group does not name two states"]
+    ff, roles, found = groups[0], {}, []
+    state, inverse = (plain(arg) for arg in ff.args)
+    for role, key, prefix in (("data", "next_state", ""), ("clock", "clocked_on", ""), ("clear", "clear", "!")):
+        text = plain(ff.get(key, ""))
+        if not text:
+            found.append(f"{name}: the ff group has no {key}")
+        elif not text.startswith(prefix) or text.removeprefix(prefix) not in inputs:
+            found.append(f"{name}: the ff group's {key} is {text!r}, not {prefix}PIN of an input")
+        else:
+            roles[role] = text.removeprefix(prefix)
+    if found:
+        return found
+    clock, clear = roles["clock"], roles["clear"]
+    if plain(pins[clock].get("clock", "")) != "true":
+        found.append(f"{name}/{clock}: no clock : true")
+    if plain(pins[roles["data"]].get("nextstate_type", "")) != "data":
+        found.append(f"{name}/{roles['data']}: no nextstate_type : data")
+
+    kinds = {state: "state", inverse: "inverse"}
+    outputs = {pin: plain(group.get("function", "")) for pin, group in pins.items() if group.get("direction") == "output"}
+    for pin, function in outputs.items():
+        if function not in kinds:
+            found.append(f"{name}/{pin}: function {function!r} is neither {state} nor {inverse}")
+            continue
+        if pins[pin].get("max_capacitance") is None:
+            found.append(f"{name}/{pin}: no max_capacitance")
+        for role in ("clock", "clear"):
+            related, where = roles[role], f"{name}/{pin} from {roles[role]}"
+            timing_type, sense, delays, energies = FLOP_DELAYS[kinds[function], role]
+            timings = [timing for timing in pins[pin].get_groups("timing") if plain(timing.get("related_pin", "")) == related]
+            powers = [power for power in pins[pin].get_groups("internal_power") if plain(power.get("related_pin", "")) == related]
+            if len(timings) != 1:
+                found.append(f"{name}/{pin}: {len(timings)} timing groups from {related}")
+            else:
+                for key, wanted in (("timing_type", timing_type), ("timing_sense", sense)):
+                    given = plain(timings[0].get(key, ""))
+                    if given != wanted:
+                        found.append(f"{where}: {key} {given or 'missing'}, not {wanted}")
+                found += table_faults(where, timings[0], delays, size)
+            if len(powers) != 1:
+                found.append(f"{name}/{pin}: {len(powers)} internal_power groups from {related}")
+            else:
+                found += table_faults(where, powers[0], energies, size)
+
+    for role, checks in FLOP_CHECKS.items():
+        pin = roles[role]
+        for timing_type, kinds in checks:
+            timings = [timing for timing in pins[pin].get_groups("timing")
+                       if plain(timing.get("related_pin", "")) == clock and plain(timing.get("timing_type", "")) == timing_type]
+            if len(timings) != 1:
+                found.append(f"{name}/{pin}: {len(timings)} {timing_type} groups from {clock}")
+            else:
+                found += table_faults(f"{name}/{pin} {timing_type}", timings[0], kinds, None)
+    for role, levels in FLOP_WIDTHS.items():
+        pin = roles[role]
+        for key in (f"min_pulse_width_{level}" for level in levels):
+            value = pins[pin].get(key)
+            try:
+                if value is None or not float(plain(value)) > 0:
+                    found.append(f"{name}/{pin}: no {key}" if value is None else f"{name}/{pin}: {key} {plain(value)} is not above 0")
+            except ValueError:
+                found.append(f"{name}/{pin}: {key} {plain(value)!r} is not a number")
+    for pin in inputs:
+        groups = pins[pin].get_groups("internal_power")
+        if not groups:
+            found.append(f"{name}/{pin}: no internal_power")
+        if any(len(group.get_groups("rise_power")) != 1 or len(group.get_groups("fall_power")) != 1 for group in groups):
+            found.append(f"{name}/{pin}: an internal_power group without its rise_power and fall_power")
+
+    stored = [pin for pin, function in outputs.items() if function == state]
+    if len(stored) != 1:
+        return found + [f"{name}: {len(stored)} outputs have the function {state}, and the leakage states need one for the stored bit"]
+    levels_of_inputs = (dict(zip(inputs, row)) for row in itertools.product((False, True), repeat=len(inputs)))
+    wanted = [{**levels, stored[0]: bit} for levels in levels_of_inputs for bit in ((False, True) if levels[clear] else (False,))]
+    given = [literals(plain(group.get("when", ""))) for group in cell.get_groups("leakage_power")]
+    found += [f"{name}: {given.count(levels)} leakage_power groups when {plain(when(levels))}"
+              for levels in wanted if given.count(levels) != 1]
+    found += [f"{name}: leakage_power when {plain(when(levels))} is not a state of the flip-flop"
+              for levels in given if levels not in wanted]
+    return found
+
+
 def faults(text, size=None):
     """What a Liberty text lacks: leakage in every input state, every arc's four tables and internal power on
     every arc of every output that can switch, the inputs' own internal power where they leave the output
-    where it is, and the capacitances of every input. size is (rows, columns)."""
+    where it is, and the capacitances of every input; for a flip-flop what flop_faults lists. size is (rows, columns)."""
     found = []
     try:
         library = liberty.parser.parse_liberty(text)
@@ -285,12 +564,16 @@ def faults(text, size=None):
         if cell.get("cell_leakage_power") is None:
             found.append(f"{name}: no cell_leakage_power")
         states = {plain(group.get("when", "")) for group in cell.get_groups("leakage_power")}
-        if inputs and len(states) != 2 ** len(inputs):
+        flop = bool(cell.get_groups("ff"))
+        if inputs and not flop and len(states) != 2 ** len(inputs):
             found.append(f"{name}: leakage in {len(states)} of {2 ** len(inputs)} input states")
         for pin in inputs:
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if pins[pin].get(key) is None:
                     found.append(f"{name}/{pin}: no {key}")
+        if flop:
+            found += flop_faults(name, cell, pins, inputs, size)
+            continue
         for pin, group in pins.items():
             if group.get("direction") != "output":
                 continue
@@ -313,18 +596,7 @@ def faults(text, size=None):
                     found.append(f"{name}/{pin}: {len(timings)} timing groups from {related}")
                 if len(powers) != 1:
                     found.append(f"{name}/{pin}: {len(powers)} internal_power groups from {related}")
-                tables = [(timing, kind) for timing in timings[:1] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-                tables += [(power, kind) for power in powers[:1] for kind in ("rise_power", "fall_power")]
-                for owner, kind in tables:
-                    groups = owner.get_groups(kind)
-                    if len(groups) != 1:
-                        found.append(f"{name}/{pin} from {related}: {len(groups)} {kind} tables")
-                        continue
-                    try:
-                        values = grid(groups[0])
-                    except ValueError:
-                        found.append(f"{name}/{pin} from {related}: {kind} holds a value that is not a number")
-                        continue
-                    if size and (len(values), *{len(row) for row in values}) != size:
-                        found.append(f"{name}/{pin} from {related}: {kind} is not {size[0]}x{size[1]}")
+                where = f"{name}/{pin} from {related}"
+                found += [fault for timing in timings[:1] for fault in table_faults(where, timing, DELAY_TABLES, size)]
+                found += [fault for power in powers[:1] for fault in table_faults(where, power, ("rise_power", "fall_power"), size)]
     return found
