@@ -1,15 +1,22 @@
+import ast
 import copy
 import re
 import subprocess
+from pathlib import Path
 
+import liberty.parser
+from liberty.types import Attribute
 import pytest
 
-from voles import cli, library, verilog
+from voles import characterize, cli, liberty_view, library, spice, verilog
 from voles.template import ROOT
 
 CELLS = library.read()
 GENERATED = sorted(name for name, cell in CELLS.items() if isinstance(cell, library.Generated))
+CONSTANT = sorted(name for name, cell in CELLS.items() if isinstance(cell, library.Hand) and not cell.flop)
 CASE = ROOT / "tests" / "cases" / "verilog" / "typical.lib"
+FLOP_CASE = ROOT / "tests" / "cases" / "liberty" / "hv_dfrbp_1_typ.txt"
+FLOP_PINS = ("CLK", "D", "RESET_B", "Q", "Q_N")
 
 
 @pytest.fixture(scope="module")
@@ -38,9 +45,23 @@ def table(library_group, name, related, edge):
     return timing, group(timing, edge)
 
 
+TIMING_CHECK = re.compile(r"\s*\$(setup|hold|recovery|removal|width)\(")
+CHECK_WARNING = re.compile(r"(.+):(\d+): warning: Timing checks are not supported\.")
+
+
 def compile_model(tmp_path, sources, *flags):
     run = subprocess.run(["iverilog", "-Wall", *flags, "-o", str(tmp_path / "model.vvp"), *map(str, sources)], capture_output=True, text=True)
-    assert run.returncode == 0 and "warning" not in run.stderr.lower(), run.stderr
+    assert run.returncode == 0, run.stderr
+    # Icarus 13 simulates no timing check and warns of each one under -gspecify, so exactly those warnings are expected
+    checks = {(str(source), number) for source in sources for number, line in enumerate(Path(source).read_text().splitlines(), 1)
+              if TIMING_CHECK.match(line)}
+    warned = set()
+    for line in run.stderr.splitlines():
+        match = CHECK_WARNING.fullmatch(line.strip())
+        assert match or "warning" not in line.lower(), run.stderr
+        if match:
+            warned.add((match[1], int(match[2])))
+    assert warned == (checks if "-gspecify" in flags else set()), run.stderr
     return tmp_path / "model.vvp"
 
 
@@ -51,9 +72,14 @@ def test_committed_delays_are_the_typical_entries(name):
     check((ROOT / "verilog" / f"{name}.v").read_text(), verilog.read_liberty(verilog.TYPICAL), name)
 
 
-@pytest.mark.parametrize("name", sorted(set(CELLS) - set(GENERATED)))
+@pytest.mark.parametrize("name", CONSTANT)
 def test_committed_constant_cells_have_no_paths(name):
     assert "specify" not in (ROOT / "verilog" / f"{name}.v").read_text()
+
+
+@pytest.mark.xfail(strict=True, reason="the flip-flop's characterisation is not built yet")
+def test_committed_flop_checks_are_the_typical_entries():
+    verilog.check_flop((ROOT / "verilog" / "hv_dfrbp_1.v").read_text(), verilog.read_liberty(verilog.TYPICAL), "hv_dfrbp_1", *FLOP_PINS)
 
 
 @pytest.mark.parametrize("flags", [(), ("-gspecify",)])
@@ -62,6 +88,19 @@ def test_committed_models_compile(tmp_path, flags):
 
 
 # models from the case Liberty
+
+def flop_text():
+    data = ast.literal_eval(FLOP_CASE.read_text())
+    return liberty_view.write(spice.corner("typ_3p30V_25C"), {"hv_dfrbp_1": CELLS["hv_dfrbp_1"]}, {}, {}, {}, characterize.SLEWS,
+                              characterize.LOADS, {}, flops={"hv_dfrbp_1": data})
+
+
+@pytest.fixture(scope="module")
+def flop_case(tmp_path_factory):
+    path = tmp_path_factory.mktemp("flop") / "typical.lib"
+    path.write_text(flop_text())
+    return verilog.read_liberty(path)
+
 
 @pytest.mark.parametrize("name", GENERATED)
 def test_model_holds_the_case_entries(case, name):
@@ -217,14 +256,14 @@ def test_delay_below_zero_fails(case, value, accepted):
 # simulation
 
 @pytest.mark.parametrize("flags", [(), ("-gspecify",)])
-def test_models_compile(tmp_path, case, flags):
+def test_models_compile(tmp_path, case, flop_case, flags):
     paths = []
     for name, cell in sorted(CELLS.items()):
         paths.append(tmp_path / f"{name}.v")
         if name in GENERATED:
             paths[-1].write_text(model(case, name))
         elif cell.flop:
-            paths[-1].write_text(verilog.flop(name, cell.flop.clock, cell.flop.data, cell.flop.clear, cell.flop.q, cell.flop.q_n))
+            paths[-1].write_text(verilog.flop(name, cell.flop.clock, cell.flop.data, cell.flop.clear, cell.flop.q, cell.flop.q_n, flop_case))
         else:
             paths[-1].write_text(verilog.constant(name, cell.outputs))
     compile_model(tmp_path, paths, *flags)
@@ -279,14 +318,169 @@ def flop_library(tmp_path, pins=PINS, extra=""):
 
 
 @pytest.mark.parametrize("flags", [(), ("-gspecify",)])
-def test_flop_model(tmp_path, flags):
-    text = verilog.flop("hv_dfrbp_1", "CLK", "D", "RESET_B", "Q", "Q_N")
+def test_functional_flop_model(tmp_path, flags):
+    text = verilog.flop("hv_dfrbp_1", *FLOP_PINS)
     lines = text.splitlines()
     assert lines[:3] == [verilog.HEADING, "// the path delays and timing checks come with its Liberty", verilog.TIMESCALE]
     assert "always @(posedge CLK or negedge RESET_B)" in text and "specify" not in text
     source = tmp_path / "hv_dfrbp_1.v"
     source.write_text(text)
     compile_model(tmp_path, [source], *flags)
+
+
+# the case's tables are d0 + k1*index_1 + k2*index_2, so each entry follows by hand from its coefficients
+FLOP_ENTRIES = {
+    ("path", "CLK", "Q"): (0.36 + 0.11 * 0.075 + 6.2 * 0.01, 0.33 + 0.10 * 0.075 + 4.9 * 0.01),
+    ("path", "CLK", "Q_N"): (0.40 + 0.11 * 0.075 + 6.0 * 0.01, 0.385 + 0.10 * 0.075 + 5.1 * 0.01),
+    ("path", "RESET_B", "Q"): (0.29 + 0.13 * 0.075 + 5.0 * 0.01,),
+    ("path", "RESET_B", "Q_N"): (0.35 + 0.14 * 0.075 + 6.1 * 0.01,),
+    ("setup", "D", "CLK"): (0.26 + 0.15 * 0.075 - 0.04 * 0.075,),
+    ("hold", "D", "CLK"): (0.035 - 0.03 * 0.075 + 0.07 * 0.075,),
+    ("recovery", "RESET_B", "CLK"): (0.17 + 0.12 * 0.075 - 0.03 * 0.075,),
+    ("removal", "RESET_B", "CLK"): (0.0,),   # its entry, -0.074 ns, is written as 0
+    ("width", "posedge", "CLK"): (0.31,),
+    ("width", "negedge", "CLK"): (0.36,),
+    ("width", "negedge", "RESET_B"): (0.42,),
+}
+
+
+def test_flop_entries_by_hand(flop_case):
+    found = verilog.flop_entries(flop_case, "hv_dfrbp_1", *FLOP_PINS)
+    assert list(found) == list(FLOP_ENTRIES)
+    assert all(found[item] == pytest.approx(values, abs=1e-9) for item, values in FLOP_ENTRIES.items())
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+def test_flop_model_holds_the_case_entries(tmp_path, flop_case, flags):
+    text = verilog.flop("hv_dfrbp_1", *FLOP_PINS, flop_case)
+    verilog.check_flop(text, flop_case, "hv_dfrbp_1", *FLOP_PINS)
+    lines = text.splitlines()
+    assert lines[0].startswith("// generated by voles.verilog from cells/library.yaml and the typical Liberty (voles_hv_typ_3p30V_25C)")
+    assert "index_1 = 0.075 ns and index_2 = 0.01 pF" in lines[1] and "index_1 = index_2 = 0.075 ns" in lines[2]
+    for line in ("(CLK => Q) = (0.4303, 0.3865);", "(RESET_B => Q_N) = 0.4215;", "$setup(D, posedge CLK, 0.2682);",
+                 "$hold(posedge CLK, D, 0.0380);", "$removal(posedge RESET_B, posedge CLK, 0.0000);", "$width(negedge RESET_B, 0.4200);"):
+        assert f"    {line}" in lines
+    source = tmp_path / "hv_dfrbp_1.v"
+    source.write_text(text)
+    compile_model(tmp_path, [source], *flags)
+
+
+FLOP_LINES = ["(CLK => Q) = (0.4303, 0.3865);", "(CLK => Q_N) = (0.4682, 0.4435);", "(RESET_B => Q) = 0.3498;", "(RESET_B => Q_N) = 0.4215;",
+              "$setup(D, posedge CLK, 0.2682);", "$hold(posedge CLK, D, 0.0380);", "$recovery(posedge RESET_B, posedge CLK, 0.1767);",
+              "$removal(posedge RESET_B, posedge CLK, 0.0000);", "$width(posedge CLK, 0.3100);", "$width(negedge CLK, 0.3600);",
+              "$width(negedge RESET_B, 0.4200);"]
+
+
+def changed(line, step):
+    """line with its last number moved by step ns."""
+    number = re.findall(r"\d+\.\d{4}", line)[-1]
+    start = line.rindex(number)
+    return line[:start] + f"{float(number) + step:.4f}" + line[start + len(number):]
+
+
+@pytest.mark.parametrize("step", [0.0001, -0.0001])
+@pytest.mark.parametrize("line", FLOP_LINES)
+def test_changed_flop_value_fails(flop_case, line, step):
+    text = verilog.flop("hv_dfrbp_1", *FLOP_PINS, flop_case)
+    assert f"    {line}\n" in text
+    with pytest.raises(verilog.VerilogError, match=re.escape(f"the Liberty gives {line} and the model {changed(line, step)}")):
+        verilog.check_flop(text.replace(line, changed(line, step)), flop_case, "hv_dfrbp_1", *FLOP_PINS)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("    $recovery(posedge RESET_B, posedge CLK, 0.1767);\n", ""), "specify block holds"),
+    (lambda text: text.replace("  endspecify", "    $width(posedge D, 0.1000);\n  endspecify"), "specify block holds"),
+    (lambda text: text.replace("$hold(posedge CLK, D,", "$hold(negedge CLK, D,"), "is not a path or a"),
+    (lambda text: text.replace("(RESET_B => Q) = 0.3498;", "(RESET_B => Q) = (0.3498, 0.3498);"), "the model \\(RESET_B => Q\\) = \\(0.3498"),
+    (lambda text: text.replace("$width(negedge CLK,", "$width(posedge CLK,"), "two lines for width posedge CLK"),
+    (lambda text: text.replace("$setup(D, posedge CLK, 0.2682)", "$setup(D, posedge CLK, 0.2.682)"), "holds no numbers"),
+    (lambda text: text.replace("  specify\n", "").replace("  endspecify\n", ""), "no specify blocks"),
+])
+def test_garbled_flop_model_fails(flop_case, edit, message):
+    text = verilog.flop("hv_dfrbp_1", *FLOP_PINS, flop_case)
+    assert edit(text) != text
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.check_flop(edit(text), flop_case, "hv_dfrbp_1", *FLOP_PINS)
+
+
+def flop_group(library_group, pin):
+    return group(group(library_group, "cell", "hv_dfrbp_1"), "pin", pin)
+
+
+def constraint(library_group, pin, timing_type):
+    return next(timing for timing in flop_group(library_group, pin).get_groups("timing") if verilog.plain(timing["timing_type"]) == timing_type)
+
+
+def set_entry(timing, kind, value):
+    table = group(timing, kind)
+    rows = [[float(word) for word in verilog.plain(row).split(",")] for row in table["values"]]
+    rows[0][0] = value
+    table["values"] = [", ".join(map(str, row)) for row in rows]
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0.25, 0.19, 0.25), (0.19, 0.25, 0.25), (-0.02, -0.01, 0.0), (0.0001, -0.3, 0.0001)])
+def test_setup_and_hold_take_the_greater_edge_and_no_negative_limit(flop_case, rise, fall, expected):
+    changed_case = copy.deepcopy(flop_case)
+    for timing_type in ("setup_rising", "hold_rising"):
+        timing = constraint(changed_case, "D", timing_type)
+        set_entry(timing, "rise_constraint", rise)
+        set_entry(timing, "fall_constraint", fall)
+    found = verilog.flop_entries(changed_case, "hv_dfrbp_1", *FLOP_PINS)
+    assert found["setup", "D", "CLK"] == found["hold", "D", "CLK"] == (expected,)
+
+
+def test_recovery_below_zero_is_written_as_zero(flop_case):
+    changed_case = copy.deepcopy(flop_case)
+    set_entry(constraint(changed_case, "RESET_B", "recovery_rising"), "rise_constraint", -0.0001)
+    assert verilog.flop_entries(changed_case, "hv_dfrbp_1", *FLOP_PINS)["recovery", "RESET_B", "CLK"] == (0.0,)
+
+
+def test_rising_output_of_the_clear_must_be_a_preset_arc(flop_case):
+    broken = copy.deepcopy(flop_case)
+    timing = next(timing for timing in flop_group(broken, "Q_N").get_groups("timing") if verilog.plain(timing["related_pin"]) == "RESET_B")
+    timing["timing_type"] = "clear"
+    with pytest.raises(verilog.VerilogError, match="hv_dfrbp_1 pin Q_N related_pin RESET_B preset: no timing groups"):
+        verilog.flop_entries(broken, "hv_dfrbp_1", *FLOP_PINS)
+
+
+@pytest.mark.parametrize("value, message", [(None, "no min_pulse_width_high"), ("0", "min_pulse_width_high 0.0 ns is not a pulse width"),
+                                            ("wide", "min_pulse_width_high 'wide' is not a number")])
+def test_missing_or_garbled_pulse_width_fails(flop_case, value, message):
+    broken = copy.deepcopy(flop_case)
+    pin = flop_group(broken, "CLK")
+    pin.attributes = [attribute for attribute in pin.attributes if attribute.name != "min_pulse_width_high"]
+    if value is not None:
+        pin.attributes.append(Attribute("min_pulse_width_high", value))
+    with pytest.raises(verilog.VerilogError, match=f"hv_dfrbp_1 pin CLK: {message}"):
+        verilog.flop_entries(broken, "hv_dfrbp_1", *FLOP_PINS)
+
+
+FLOP_BENCH = """`timescale 1ns/100fs
+module bench;
+  reg CLK = 0, D = 1, RESET_B = 0;
+  wire Q, Q_N;
+  hv_dfrbp_1 dut (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
+  always @(Q or Q_N) $display("%.4f %b %b", $realtime, Q, Q_N);
+  initial begin
+    #1 RESET_B = 1;
+    #1 CLK = 1;
+    #1 CLK = 0;
+    #1 RESET_B = 0;
+    #1 $finish;
+  end
+endmodule
+"""
+
+
+def test_flop_path_delays_in_simulation(tmp_path, flop_case):
+    source, bench = tmp_path / "hv_dfrbp_1.v", tmp_path / "bench.v"
+    source.write_text(verilog.flop("hv_dfrbp_1", *FLOP_PINS, flop_case))
+    bench.write_text(FLOP_BENCH)
+    run = subprocess.run(["vvp", "-n", str(compile_model(tmp_path, [source, bench], "-gspecify"))], capture_output=True, text=True, timeout=60)
+    changes = re.findall(r"^(\d+\.\d+) ([01x]) ([01x])$", run.stdout, re.M)
+    # CLK rises at 2 ns (Q rises, then Q_N falls) and RESET_B falls at 4 ns (Q falls, then Q_N rises)
+    assert [(float(time), q, q_n) for time, q, q_n in changes[2:]] == [
+        (2.4303, "1", "1"), (2.4435, "1", "0"), (4.3498, "0", "0"), (4.4215, "0", "1")], run.stdout
 
 
 def test_flop_pins_must_differ():
@@ -314,19 +508,36 @@ def test_garbled_flop_entry_fails(tmp_path, pins, message):
         library.read(flop_library(tmp_path, pins))
 
 
-def test_models_write_the_flop_without_its_liberty(tmp_path, monkeypatch):
+def test_models_need_the_liberty_of_the_flop(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
+    with pytest.raises(ValueError, match="voles_hv_typ_3p30V_25C.lib has no hv_dfrbp_1; make views characterises a new cell"):
+        cli.models(library.read(flop_library(tmp_path)))
+    assert not (tmp_path / "views").exists()
+
+
+def test_models_write_the_flop_from_its_liberty(tmp_path, monkeypatch):
+    # the combinational case Liberty with the flip-flop's cell group and its constraint template added
+    whole = liberty.parser.parse_liberty(CASE.read_text())
+    flop = liberty.parser.parse_liberty(flop_text())
+    whole.groups += [group(flop, "lu_table_template", "constraint_3x3"), group(flop, "cell", "hv_dfrbp_1")]
+    whole.groups.append(copy.deepcopy(group(whole, "cell", "hv_inv_1")))
+    whole.groups[-1].args = ["hv_tie_1"]
+    typical = tmp_path / "typical.lib"
+    typical.write_text(str(whole) + "\n")
+    monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
+    monkeypatch.setattr(verilog, "TYPICAL", typical)
     cli.models(library.read(flop_library(tmp_path)))
     written = tmp_path / "views" / "verilog"
     assert sorted(path.name for path in written.iterdir()) == ["hv_dfrbp_1.v", "hv_inv_1.v", "hv_tie_1.v"]
-    assert (written / "hv_dfrbp_1.v").read_text() == verilog.flop("hv_dfrbp_1", "CLK", "D", "RESET_B", "Q", "Q_N")
-    assert "specify" in (written / "hv_inv_1.v").read_text()
+    model = (written / "hv_dfrbp_1.v").read_text()
+    assert model == verilog.flop("hv_dfrbp_1", *FLOP_PINS, verilog.read_liberty(typical))
+    verilog.check_flop(model, verilog.read_liberty(typical), "hv_dfrbp_1", *FLOP_PINS)
 
 
 def test_models_still_need_the_liberty_of_other_cells(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
     extra = "  hv_fill_1:\n    netlist: cells/hv_tap_1.cdl\n    macro: macros/hv_tap_1.rb\n"
-    with pytest.raises(ValueError, match="has no hv_fill_1; make views"):
+    with pytest.raises(ValueError, match="has no hv_dfrbp_1, hv_fill_1; make views"):
         cli.models(library.read(flop_library(tmp_path, extra=extra)))
     assert not (tmp_path / "views").exists()
 

@@ -30,18 +30,17 @@ def views(cells):
 
 
 def models(cells):
-    """Verilog of every cell under build/views, its path delays from the committed typical Liberty."""
+    """Verilog of every cell under build/views, its path delays and timing checks from the committed typical Liberty."""
     typical = verilog.read_liberty(verilog.TYPICAL)
     named = {plain(group.args[0]) for group in typical.get_groups("cell")}
-    flops = {name for name, cell in cells.items() if isinstance(cell, library.Hand) and cell.flop}
-    missing = sorted(name for name in cells if name not in named and name not in flops)
+    missing = sorted(name for name in cells if name not in named)
     if missing:
         raise ValueError(f"{verilog.TYPICAL.name} has no {', '.join(missing)}; make views characterises a new "
                          "cell and installs its Liberty before its Verilog is written")
     for cell in cells.values():
         if isinstance(cell, library.Hand) and cell.flop:
             pins = cell.flop
-            text = verilog.flop(cell.name, pins.clock, pins.data, pins.clear, pins.q, pins.q_n)
+            text = verilog.flop(cell.name, pins.clock, pins.data, pins.clear, pins.q, pins.q_n, typical)
         elif isinstance(cell, library.Hand):
             text = verilog.constant(cell.name, cell.outputs)
         else:

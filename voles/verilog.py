@@ -10,6 +10,7 @@ from voles.template import ROOT
 TYPICAL = ROOT / "lib" / "voles_hv_typ_3p30V_25C.lib"
 TRANSITION_NS = 0.075
 LOAD_PF = 0.01
+CHECK_NS = 0.075       # the constrained and the related pin's transition of every timing check
 GRID = 1e-9
 DIGITS = 4
 TIMESCALE = "`timescale 1ns/100fs"   # a precision of 0.1 ps keeps the written 4 decimals of ns
@@ -64,8 +65,9 @@ def position(index, value, key, where):
     return found[0]
 
 
-def entry(timing, edge, where):
-    """The table's value at TRANSITION_NS and LOAD_PF, which must be grid points of its own indices."""
+def entry(timing, edge, where, point=(TRANSITION_NS, LOAD_PF), delay=True):
+    """The table's value at point, which must be a grid point of its own indices. A delay may not be negative,
+    a constraint may."""
     where = f"{where} {edge}"
     tables = timing.get_groups(edge)
     if len(tables) != 1:
@@ -77,9 +79,9 @@ def entry(timing, edge, where):
         raise VerilogError(f"{where}: index_1 and index_2 must be single lists")
     if [len(row) for row in values] != [len(second[0])] * len(first[0]):
         raise VerilogError(f"{where}: values are not {len(first[0])}x{len(second[0])}")
-    value = values[position(first[0], TRANSITION_NS, "index_1", where)][position(second[0], LOAD_PF, "index_2", where)]
-    if not math.isfinite(value) or value < 0:
-        raise VerilogError(f"{where}: {value} ns is not a path delay")
+    value = values[position(first[0], point[0], "index_1", where)][position(second[0], point[1], "index_2", where)]
+    if not math.isfinite(value) or (delay and value < 0):
+        raise VerilogError(f"{where}: {value} ns is not a {'path delay' if delay else 'constraint'}")
     return value
 
 
@@ -97,7 +99,8 @@ def delays(library, name, inputs, output):
     return found
 
 
-def module(name, ports, assignments, heading=(HEADING,), paths=None, body=()):
+def module(name, ports, assignments, heading=(HEADING,), paths=None, body=(), timing=()):
+    paths = paths or {}
     lines = [*heading, TIMESCALE, f"module {name} ({', '.join(port for port, _ in ports)});"]
     for direction in ("input", "output"):
         names = [port for port, kind in ports if kind == direction]
@@ -105,9 +108,10 @@ def module(name, ports, assignments, heading=(HEADING,), paths=None, body=()):
             lines.append(f"  {direction} {', '.join(names)};")
     lines += [f"  {line}" for line in body]
     lines += [f"  assign {output} = {value};" for output, value in assignments]
-    if paths:
+    if paths or timing:
         lines.append("  specify")
         lines += [f"    ({start} => {end}) = ({nanoseconds(rise)}, {nanoseconds(fall)});" for (start, end), (rise, fall) in paths.items()]
+        lines += [f"    {line}" for line in timing]
         lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -130,19 +134,137 @@ def constant(name, values):
     return module(name, ports, [(port, f"1'b{int(value)}") for port, value in values.items()])
 
 
-def flop(name, clock, data, clear, q, q_n):
-    """A D flip-flop on the rising clock edge, cleared (q = 0, q_n = 1) while clear is low."""
+def flop_entries(library, name, clock, data, clear, q, q_n):
+    """{item: values in ns} of the flip-flop's specify block, from library, a read_liberty result. An item is
+    ("path", start, end) with (rise, fall) or a single delay, (check, data or clear, clock) or ("width", edge, pin)."""
+    cell = named(library.get_groups("cell"), "cell", name, plain(library.args[0]))
+    pins = {pin: named(cell.get_groups("pin"), "pin", pin, name) for pin in (clock, data, clear, q, q_n)}
+
+    def timing(pin, related, timing_type):
+        where = f"{name} pin {pin} related_pin {related} {timing_type}"
+        found = [group for group in pins[pin].get_groups("timing")
+                 if related in plain(group.get("related_pin", "")).split() and plain(group.get("timing_type", "")) == timing_type]
+        if len(found) != 1:
+            raise VerilogError(f"{where}: {'no' if not found else len(found)} timing groups")
+        return found[0], where
+
+    items = {}
+    for output in (q, q_n):
+        group, where = timing(output, clock, "rising_edge")
+        items["path", clock, output] = tuple(entry(group, edge, where) for edge in EDGES)
+    for output, timing_type, edge in ((q, "clear", "cell_fall"), (q_n, "preset", "cell_rise")):
+        group, where = timing(output, clear, timing_type)
+        items["path", clear, output] = (entry(group, edge, where),)
+    for check, pin, edges in (("setup", data, ("rise_constraint", "fall_constraint")), ("hold", data, ("rise_constraint", "fall_constraint")),
+                              ("recovery", clear, ("rise_constraint",)), ("removal", clear, ("rise_constraint",))):
+        group, where = timing(pin, clock, f"{check}_rising")
+        worst = max(entry(group, edge, where, (CHECK_NS, CHECK_NS), delay=False) for edge in edges)
+        items[check, pin, clock] = (max(worst, 0.0),)
+    for edge, pin, key in (("posedge", clock, "min_pulse_width_high"), ("negedge", clock, "min_pulse_width_low"),
+                           ("negedge", clear, "min_pulse_width_low")):
+        found = pins[pin].get_attributes(key)
+        if len(found) != 1:
+            raise VerilogError(f"{name} pin {pin}: {'no' if not found else len(found)} {key}")
+        try:
+            width = float(plain(found[0]))
+        except ValueError:
+            raise VerilogError(f"{name} pin {pin}: {key} {plain(found[0])!r} is not a number") from None
+        if not math.isfinite(width) or width <= 0:
+            raise VerilogError(f"{name} pin {pin}: {key} {width} ns is not a pulse width")
+        items["width", edge, pin] = (width,)
+    return items
+
+
+def flop_line(item, values):
+    kind, first, second = item
+    limit = nanoseconds(values[0])
+    if kind == "path":
+        return f"({first} => {second}) = " + (f"({', '.join(map(nanoseconds, values))});" if len(values) > 1 else f"{limit};")
+    if kind == "setup":
+        return f"$setup({first}, posedge {second}, {limit});"
+    if kind == "hold":
+        return f"$hold(posedge {second}, {first}, {limit});"
+    if kind == "width":
+        return f"$width({first} {second}, {limit});"
+    return f"${kind}(posedge {first}, posedge {second}, {limit});"
+
+
+def flop(name, clock, data, clear, q, q_n, library=None):
+    """A D flip-flop on the rising clock edge, cleared (q = 0, q_n = 1) while clear is low. With library, a read_liberty
+    result, its specify block holds the path delays and timing checks of that Liberty."""
     ports = [(clock, "input"), (data, "input"), (clear, "input"), (q, "output"), (q_n, "output")]
     if len({port for port, _ in ports}) != len(ports):
         raise VerilogError(f"{name}: flop pins {', '.join(port for port, _ in ports)} are not distinct")
     heading = (HEADING, "// the path delays and timing checks come with its Liberty")
+    timing = ()
+    if library is not None:
+        items = flop_entries(library, name, clock, data, clear, q, q_n)
+        timing = [flop_line(item, values) for item, values in items.items()]
+        heading = (f"// generated by voles.verilog from cells/library.yaml and the typical Liberty ({plain(library.args[0])}); "
+                   "edit those, not this one",
+                   f"// every path delay is the entry in ns at index_1 = {TRANSITION_NS} ns and index_2 = {LOAD_PF} pF of cell_rise and "
+                   f"cell_fall of the rising_edge groups ({clock}), cell_fall of the clear group ({clear} to {q}) and cell_rise of "
+                   f"the preset group ({clear} to {q_n})",
+                   f"// $setup and $hold are the greater of rise_constraint and fall_constraint at index_1 = index_2 = {CHECK_NS} ns, "
+                   "$recovery and $removal the rise_constraint there, and a negative entry is written as 0, since these four "
+                   "checks take no negative limit",
+                   "// $width is the min_pulse_width_high or min_pulse_width_low of its pin")
     body = ["reg state;",
             f"always @(posedge {clock} or negedge {clear})",
             f"  if (!{clear})",
             "    state <= 1'b0;",
             "  else",
             f"    state <= {data};"]
-    return module(name, ports, [(q, "state"), (q_n, "!state")], heading, body=body)
+    return module(name, ports, [(q, "state"), (q_n, "!state")], heading, body=body, timing=timing)
+
+
+NUMBER = r"([-+.\deE]+)"
+FLOP_LINES = (
+    (re.compile(rf"\((\w+) => (\w+)\) = \({NUMBER}, {NUMBER}\);"), lambda match: (("path", match[1], match[2]), match[3], match[4])),
+    (re.compile(rf"\((\w+) => (\w+)\) = {NUMBER};"), lambda match: (("path", match[1], match[2]), match[3])),
+    (re.compile(rf"\$setup\((\w+), posedge (\w+), {NUMBER}\);"), lambda match: (("setup", match[1], match[2]), match[3])),
+    (re.compile(rf"\$hold\(posedge (\w+), (\w+), {NUMBER}\);"), lambda match: (("hold", match[2], match[1]), match[3])),
+    (re.compile(rf"\$(recovery|removal)\(posedge (\w+), posedge (\w+), {NUMBER}\);"),
+     lambda match: ((match[1], match[2], match[3]), match[4])),
+    (re.compile(rf"\$width\((posedge|negedge) (\w+), {NUMBER}\);"), lambda match: (("width", match[1], match[2]), match[3])),
+)
+
+
+def flop_specified(text, name):
+    """{item: values} of the flip-flop model's specify block, items as flop_entries names them."""
+    blocks = re.findall(r"^\s*specify\s*$(.*?)^\s*endspecify\s*$", text, re.M | re.S)
+    if len(blocks) != 1:
+        raise VerilogError(f"{name}: {'no' if not blocks else len(blocks)} specify blocks")
+    found = {}
+    for line in filter(None, (line.strip() for line in blocks[0].splitlines())):
+        parsed = next((read(hit) for pattern, read in FLOP_LINES if (hit := pattern.fullmatch(line))), None)
+        if not parsed:
+            raise VerilogError(f"{name}: {line!r} is not a path or a $setup, $hold, $recovery, $removal or $width check")
+        item, *words = parsed
+        if item in found:
+            raise VerilogError(f"{name}: two lines for {' '.join(item)}")
+        try:
+            found[item] = tuple(float(word) for word in words)
+        except ValueError:
+            raise VerilogError(f"{name}: {line!r} holds no numbers") from None
+    return found
+
+
+def check_flop(text, library, name, clock, data, clear, q, q_n):
+    """Raise VerilogError unless the flip-flop model's paths and timing checks are exactly its Liberty entries,
+    as written to DIGITS."""
+    if [line.strip() for line in text.splitlines()].count(TIMESCALE) != 1 or text.count("`timescale") != 1:
+        raise VerilogError(f"{name}: the model's time scale is not {TIMESCALE}")
+    written = flop_specified(text, name)
+    wanted = flop_entries(library, name, clock, data, clear, q, q_n)
+    if set(written) != set(wanted):
+        raise VerilogError(f"{name}: the specify block holds {sorted(map(' '.join, written))}, "
+                           f"the Liberty {sorted(map(' '.join, wanted))}")
+    wrong = [f"the Liberty gives {flop_line(item, values)} and the model {flop_line(item, written[item])}"
+             for item, values in wanted.items() if len(written[item]) != len(values)
+             or any(abs(model - float(nanoseconds(table))) > GRID for model, table in zip(written[item], values))]
+    if wrong:
+        raise VerilogError(f"{name}: " + "; ".join(wrong))
 
 
 PATH_LINE = re.compile(r"\((\w+) => (\w+)\) = \(([-+.\deE]+), ([-+.\deE]+)\);")
