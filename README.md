@@ -114,8 +114,41 @@ given for every input state. The Verilog path delays are the cell_rise and cell_
 `doc/characterisation.md`.
 
 The flip-flop hv_dfrbp_1 is not characterised yet. `make lib` leaves it out with a line that says so, the
-Liberty files hold no cell for it, and its Verilog model is functional, without path delays or timing
-checks. Any other hand cell with inputs still stops the run.
+Liberty files hold no cell for it, and its committed Verilog model is functional, without path delays or
+timing checks. Any other hand cell with inputs still stops the run. The Verilog writer takes the
+flip-flop's path delays and timing checks from the typical Liberty, as it takes every other cell's, so
+`make verilog` stops and names hv_dfrbp_1 until that Liberty holds it.
+
+The Liberty writer gives a flip-flop the cell group that the kit gives sg13g2_dfrbp_1, so that Yosys's
+dfflibmap maps a register with an active-low clear to it and OpenSTA times it. Its ff group (IQ, IQN)
+has next_state D, clocked_on CLK and clear !RESET_B. Q has the function IQ and Q_N has IQN, CLK is the
+clock pin and D has nextstate_type data. Its timing groups are these.
+
+| pin | timing_type | timing_sense | related pin | tables |
+|---|---|---|---|---|
+| Q, Q_N | rising_edge | non_unate | CLK | cell_rise, rise_transition, cell_fall, fall_transition |
+| Q | clear | positive_unate | RESET_B | cell_fall, fall_transition |
+| Q_N | preset | negative_unate | RESET_B | cell_rise, rise_transition |
+| D | setup_rising, hold_rising | | CLK | rise_constraint, fall_constraint |
+| RESET_B | recovery_rising, removal_rising | | CLK | rise_constraint |
+
+Q_N rises as the clear acts, and its arc is a preset arc, because OpenSTA reads only the fall tables of
+a clear arc and drops the rest without a warning. The constraint tables are 3 by 3 over 0.075, 0.3 and
+1.2 ns, the constrained pin's transition by the clock's, in a template (constraint_3x3) that the header
+holds only when a flip-flop is written. The pulse widths are the pin attributes min_pulse_width_high and
+min_pulse_width_low of CLK and min_pulse_width_low of RESET_B. Every pin carries its own internal power
+with its `when` over the other pins and Q, and each output carries internal power related to CLK and
+to RESET_B. Leakage is given in the 12 states of CLK, D, RESET_B and the stored bit (Q), which is 0
+while RESET_B is low. The max_capacitance of each output is found as for the other cells, from the
+transitions of all its arcs. When a flip-flop is written, the writer checks its own text against the
+faults that the Liberty tests list, and stops on any.
+
+The flip-flop's Verilog model holds a path from CLK to Q and to Q_N with the rising_edge entries at
+75 ps and 10 fF, and from RESET_B to Q and to Q_N with the single delay of the clear and of the preset
+arc there. Its $setup and $hold limits are the greater of the rise and fall constraint at 75 ps on
+both pins, $recovery and $removal take the rise constraint there, and a negative entry is written as 0,
+since these checks take no negative limit. $width takes the pulse widths. Under -gspecify, Icarus
+Verilog simulates the paths and warns of each timing check, which it does not support.
 
 ## Datasheets
 
