@@ -76,8 +76,12 @@ def header(corner, slews, loads):
     return name, [Attribute(key, value) for key, value in attributes], groups
 
 
+def constraint_name(slews):
+    return f"constraint_{len(slews)}x{len(slews)}"
+
+
 def constraint_template(slews):
-    return Group("lu_table_template", ["constraint_3x3"], [
+    return Group("lu_table_template", [constraint_name(slews)], [
         Attribute("variable_1", "constrained_pin_transition"), Attribute("variable_2", "related_pin_transition"),
         Attribute("index_1", [quoted(numbers(slews))]), Attribute("index_2", [quoted(numbers(slews))])])
 
@@ -246,7 +250,7 @@ def flop(cell, data, slews, loads):
             group.attributes.append(Attribute(f"min_pulse_width_{level}", f"{width:.6g}"))
         for timing_type, kinds in FLOP_CHECKS.get(role, ()):
             keys = ("constraints", (pin, timing_type))
-            tables = [table(kind, "constraint_3x3", steps, steps,
+            tables = [table(kind, constraint_name(steps), steps, steps,
                             whole(name, lookup(name, data, *keys, kind), (*keys, kind), (len(steps), len(steps))))
                       for kind in kinds]
             group.groups.append(Group("timing", [], [Attribute("related_pin", quoted(pins.clock)), Attribute("timing_type", timing_type)],
