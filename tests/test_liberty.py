@@ -1,5 +1,4 @@
 import ast
-import copy
 import re
 import subprocess
 
