@@ -287,6 +287,16 @@ def test_input_energy_needs_both_edges(still, monkeypatch):
         tabled(session, settled(session), still)
 
 
+def test_summary_gives_each_arc_pin_and_the_leakage_range(whole, still):
+    arcs, pins, input_power = tabled(whole, settled(whole), still)
+    leakage = [({}, 2e-12), ({}, 7e-12)]
+    text = flop.summary(TYPICAL, {"arcs": arcs, "pins": pins, "input_power": input_power, "leakage": leakage})
+    assert "  CLK to Q: rise 0.3000 ns, transition 0.1000 ns" in text
+    assert "  RESET_B to Q_N: rise 0.3000 ns" in text and "RESET_B to Q_N: fall" not in text
+    assert f"  D: {1e-14 / VDD * 1e15:.3f} fF rising" in text
+    assert text.endswith("leakage 2 to 7 pW over 2 states")
+
+
 # a second simulation at the datasheet point
 
 @pytest.fixture(scope="module")
