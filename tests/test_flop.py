@@ -209,7 +209,7 @@ def test_clear_arc_is_the_slowest_side_state_in_either_order(whole, still, first
     assert arcs[("RESET_B", "Q")]["fall_transition"][(3, 4)] == pytest.approx(0.25)
     assert arcs[("RESET_B", "Q")]["cell_fall"][(3, 4)] == pytest.approx(0.3)
     energy = arcs[("RESET_B", "Q_N")]["rise_power"][(3, 4)]
-    assert energy == pytest.approx((4e-13 * VDD - LOADS[4] * 1e-12 * VDD ** 2) * 1e12, rel=1e-3)
+    assert energy == pytest.approx((4e-13 * VDD - LOADS[4] * 1e-12 * VDD ** 2) * 1e12 / 2, rel=1e-3)
     assert arcs[("RESET_B", "Q")]["fall_power"][(3, 4)] == energy
 
 
@@ -242,11 +242,11 @@ def test_energy_takes_the_load_off_the_rising_output_only(whole, still):
     mean = sum(watts for _, watts in leakage) / len(leakage)
     arcs, _, _ = flop.tables(whole, figures, leakage)
     drawn = 1e-13 * VDD - mean * (bounds[1] - bounds[0]) * 1e-9
-    assert arcs[("CLK", "Q")]["rise_power"][point] == pytest.approx((drawn - LOADS[6] * 1e-12 * VDD ** 2) * 1e12, rel=1e-6)
+    assert arcs[("CLK", "Q")]["rise_power"][point] == pytest.approx((drawn - LOADS[6] * 1e-12 * VDD ** 2) * 1e12 / 2, rel=1e-6)
     assert arcs[("CLK", "Q_N")]["fall_power"][point] == arcs[("CLK", "Q")]["rise_power"][point]
     figures[characterize.figure_name(point, capture, "supply1")] = -3e-13
     arcs, _, _ = flop.tables(whole, figures, leakage)
-    assert arcs[("CLK", "Q")]["rise_power"][point] == pytest.approx((drawn + 2e-13 * VDD - LOADS[6] * 1e-12 * VDD ** 2) * 1e12, rel=1e-6)
+    assert arcs[("CLK", "Q")]["rise_power"][point] == pytest.approx((drawn + 2e-13 * VDD - LOADS[6] * 1e-12 * VDD ** 2) * 1e12 / 2, rel=1e-6)
 
 
 def test_input_energy_where_no_output_moves(whole, still):
@@ -344,7 +344,8 @@ def test_clock_arcs_and_energies_against_a_deck_of_its_own(measured):
     assert arcs[("CLK", "Q_N")]["cell_fall"][DATASHEET_POINT] == pytest.approx(figure("clk_qn") * 1e9, rel=0.02)
     assert arcs[("CLK", "Q_N")]["fall_transition"][DATASHEET_POINT] == pytest.approx(figure("qn_slew") * 1e9, rel=0.03)
     energy = (-VDD * figure("drawn") - load * 1e-12 * VDD ** 2) * 1e12
-    assert arcs[("CLK", "Q")]["rise_power"][DATASHEET_POINT] == pytest.approx(energy, rel=0.03)
+    booked = arcs[("CLK", "Q")]["rise_power"][DATASHEET_POINT] + arcs[("CLK", "Q_N")]["fall_power"][DATASHEET_POINT]
+    assert booked == pytest.approx(energy, rel=0.03)
 
     assert figure("idle_q") == pytest.approx(0, abs=0.01)
     groups = {tuple(sorted(when.items())): edges for when, edges in measured["input_power"]["CLK"]}

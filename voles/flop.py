@@ -296,13 +296,14 @@ def tables(session, figures, leakage):
                     rising += high and not output_level(output, before)
                 energy = -vdd * figures[name(f"supply{window}")] - mean_leakage * (bounds[window] - bounds[window - 1]) * 1e-9
                 energy -= rising * LOADS[point[1]] * 1e-12 * vdd ** 2
-                # both outputs move in one window, so the Q and the Q_N arc each hold its whole energy
+                # both outputs move in one window, so each arc books half of its energy and a power tool
+                # that adds the two outputs counts it once
                 if before != after:
                     for output in OUTPUTS:
                         edge = "rise" if output_level(output, after) else "fall"
                         values = {f"cell_{edge}": figures[name(f"{output.lower()}_delay{window}")] * 1e9,
                                   f"{edge}_transition": figures[name(f"{output.lower()}_slew{window}")] * 1e9,
-                                  f"{edge}_power": energy * 1e12}
+                                  f"{edge}_power": energy * 1e12 / len(OUTPUTS)}
                         arc = arcs.setdefault((pin, output), {})
                         for key, value in values.items():
                             table = arc.setdefault(key, {})

@@ -86,8 +86,8 @@ The CLK arcs come from instances 0 and 1, and each RESET_B entry is the slowest 
 75 ps and 10 fF the clear of Q_N is slower with CLK high (520 ps against 335 ps with CLK low at the
 typical corner), and that of Q is the same in all four within 0.4%. The energy of an output edge is the
 energy drawn from VDD over its window, less the mean leakage over the window and less the C VDD^2 of the
-output that rises. Q and Q_N move in the same window, so the arcs to Q and to Q_N both hold that
-window's whole energy, and a Liberty must book it once.
+output that rises. Q and Q_N move in the same window, so the arcs to Q and to Q_N each hold half of
+that window's energy, and a power tool that adds the two outputs counts it once.
 
 Each input energy is taken where the input's edge moves no output, against the input's own transition
 at 10 fF.
