@@ -340,3 +340,156 @@ def test_a_reference_that_misses_its_level_stops_the_corner(monkeypatch, tmp_pat
     monkeypatch.setattr(constraints, "Bench", lambda corner, folder, extracted: Broken(corner, "one"))
     with pytest.raises(CharacterisationError, match="reference release .* does not reach its level"):
         constraints.characterise(TYPICAL, tmp_path)
+
+
+# one point of each kind against transients written apart from the module
+
+CENTRE = (1, 1)
+SLEW = constraints.CONSTRAINT_SLEWS[1]
+RAMP = SLEW / 0.6
+EDGE = 3.5       # ns, the capturing CLK edge of the second transients
+END = 2.5        # ns after it
+
+
+@pytest.fixture(scope="module")
+def found(tmp_path_factory):
+    """The module's own search at the centre of the tables and for the RESET_B low width, at typical."""
+    bench = constraints.Bench(TYPICAL, tmp_path_factory.mktemp("constraints"))
+    wanted = [Probe("capture", True, SLEW, SLEW), Probe("release", True, SLEW, SLEW)]
+    wanted += [probe for probe in constraints.every_reference() if probe.kind == "clear_long"]
+    reference = constraints.references(bench, wanted)
+    half = constraints.HALF_WIDTH
+    first = lambda kind: (constraints.FIRST[kind] - half, constraints.FIRST[kind] + half)
+    searches = {name: constraints.table_search(table(*key), CENTRE, *first(table(*key)[3]), TYPICAL)
+                for name, key in (("setup", ("setup_rising", "rise_constraint")),
+                                  ("recovery", ("recovery_rising", "rise_constraint")),
+                                  ("removal", ("removal_rising", "rise_constraint")))}
+    searches["width"] = constraints.width_search(constraints.WIDTHS[2], TYPICAL)
+    return constraints.drive(bench, searches, reference)
+
+
+def pwl(rest, edges):
+    """A source from its level at rest and (50% time, ramp, level) edges that are at least a ramp apart."""
+    points = [(0.0, rest)]
+    for time, ramp, level in edges:
+        points += [(time - ramp / 2, points[-1][1]), (time + ramp / 2, level)]
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+    return "pwl(" + " ".join(f"{time:.6f}n {VDD if level else 0}" for time, level in points) + ")"
+
+
+def flop(name, clock, data, reset):
+    return [f"x{name} {name}_clk {name}_d {name}_q {name}_qn {name}_rb vdd 0 hv_dfrbp_1",
+            f"v{name}_clk {name}_clk 0 {clock}", f"v{name}_d {name}_d 0 {data}", f"v{name}_rb {name}_rb 0 {reset}",
+            f"c{name}_q {name}_q 0 10f", f"c{name}_qn {name}_qn 0 10f"]
+
+
+def transient(folder, instances, measures, stop):
+    # a measure's result hides a node of the same name, so no figure is named as a node
+    names = [line.split()[2] for line in measures]
+    deck = "\n".join(["second transient", *spice.header(TYPICAL, ["hv_dfrbp_1"]), f"vdd vdd 0 {VDD}", *instances,
+                      ".control", f"tran 1p {stop}n 0 10p", *measures,
+                      *[f'echo "figure {name} = $&{name}"' for name in names], ".endc", ".end"]) + "\n"
+    values = {}
+    for line in spice.run(deck, folder, "second").splitlines():
+        match = re.match(r"^figure (\w+) = (\S+)$", line)
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def ends(values, name):
+    q, qn = values[f"{name}_end_q"], values[f"{name}_end_qn"]
+    assert min(abs(q), abs(q - VDD)) <= 0.01 * VDD and min(abs(qn), abs(qn - VDD)) <= 0.01 * VDD, "outputs not settled"
+    return q > VDD / 2, qn > VDD / 2
+
+
+def capture_measures(name, before, trigger):
+    return [f"meas tran {name}_dq {trigger} targ v({name}_q) val={VDD / 2} td={before}n rise=1",
+            f"meas tran {name}_dqn {trigger} targ v({name}_qn) val={VDD / 2} td={before}n fall=1",
+            f"meas tran {name}_before find v({name}_q) at={before}n",
+            f"meas tran {name}_end_q find v({name}_q) at={EDGE + END}n",
+            f"meas tran {name}_end_qn find v({name}_qn) at={EDGE + END}n"]
+
+
+def captures_one(values, name):
+    assert values[f"{name}_before"] < 0.01 * VDD, "Q was not 0 before the edge"
+    if ends(values, name) != (True, False):
+        return False
+    return all(abs(values[f"{name}_{delay}"] / values[f"long_{delay}"] - 1) <= 0.1 for delay in ("dq", "dqn"))
+
+
+def constraint_transient(folder, values, moving):
+    """A reference, the value and the value moved past by twice the final step, each with RESET_B low at the
+    start and released, or with the constrained edge, as moving gives."""
+    clock = pwl(False, [(EDGE, RAMP, True)])
+    trigger = f"trig v(NAME_clk) val={VDD / 2} rise=1"
+    instances, measures = [], []
+    for name, tau in values.items():
+        instances += flop(name, clock, *moving(tau))
+        measures += [line.replace("NAME", name) for line in capture_measures(name, EDGE - 1.0, trigger)]
+        measures += [f"meas tran {name}_peak max v({name}_q) from={EDGE - 1.5}n to={EDGE + END}n",
+                     f"meas tran {name}_trough min v({name}_qn) from={EDGE - 1.5}n to={EDGE + END}n"]
+    return transient(folder, instances, measures, EDGE + END + 0.05)
+
+
+def test_setup_point_against_a_second_transient(found, tmp_path):
+    search = found["setup"]
+    values = {"long": 3.0, "at": search.value, "past": search.value - 2 * search.step}
+    moving = lambda tau: (pwl(False, [(EDGE - tau, RAMP, True)]), pwl(False, [(0.4, 0.1, True)]))
+    result = constraint_transient(tmp_path, values, moving)
+    assert captures_one(result, "long")
+    assert captures_one(result, "at")
+    assert not captures_one(result, "past")
+
+
+def test_recovery_point_against_a_second_transient(found, tmp_path):
+    search = found["recovery"]
+    values = {"long": 3.0, "at": search.value, "past": search.value - 2 * search.step}
+    moving = lambda tau: (VDD, pwl(False, [(EDGE - tau, RAMP, True)]))
+    result = constraint_transient(tmp_path, values, moving)
+    assert captures_one(result, "long")
+    assert captures_one(result, "at")
+    assert not captures_one(result, "past")
+
+
+def test_removal_point_against_a_second_transient(found, tmp_path):
+    search = found["removal"]
+    values = {"at": search.value, "past": search.value - 2 * search.step}
+    moving = lambda tau: (VDD, pwl(False, [(EDGE + tau, RAMP, True)]))
+    result = constraint_transient(tmp_path, values, moving)
+    clear_at = (result["at_peak"] <= 0.1 * VDD, result["at_trough"] >= 0.9 * VDD)
+    clear_past = (result["past_peak"] <= 0.1 * VDD, result["past_trough"] >= 0.9 * VDD)
+    assert ends(result, "at") == (False, True) and clear_at == (True, True)
+    assert clear_past != (True, True)
+
+
+def test_reset_low_width_against_a_second_transient(found, tmp_path):
+    search = found["width"]
+    slew = constraints.WIDTH_SLEW / 0.6
+    assert search.value - 2 * search.step > slew, "each pulse of this transient must reach both rails"
+    widths = {"long": None, "at": search.value, "past": search.value - 2 * search.step}
+    instances, measures, names = [], [], []
+    for clock_level in (False, True):
+        for data_level in (False, True):
+            clock = pwl(False, [(1.0, slew, True)] + ([] if clock_level else [(2.0, slew, False)]))
+            data = pwl(True, [] if data_level else [(2.5, slew, False)])
+            for label, width in widths.items():
+                name = f"{label}_c{int(clock_level)}d{int(data_level)}"
+                pulse = [(0.3, slew, True), (EDGE, slew, False)] + ([(EDGE + width, slew, True)] if width else [])
+                instances += flop(name, clock, data, pwl(False, pulse))
+                measures += [f"meas tran {name}_delay trig v({name}_rb) val={VDD / 2} td=3n fall=1 "
+                             f"targ v({name}_q) val={VDD / 2} td=3n fall=1",
+                             f"meas tran {name}_before find v({name}_q) at={EDGE - 0.2}n",
+                             f"meas tran {name}_end_q find v({name}_q) at={EDGE + END}n",
+                             f"meas tran {name}_end_qn find v({name}_qn) at={EDGE + END}n"]
+                names.append((label, name, f"c{int(clock_level)}d{int(data_level)}"))
+    result = transient(tmp_path, instances, measures, EDGE + END + 0.05)
+    passed = {}
+    for label, name, side in names:
+        assert result[f"{name}_before"] > 0.99 * VDD, "Q was not 1 before the pulse"
+        delay = result.get(f"{name}_delay")
+        holds = ends(result, name) == (False, True) and delay is not None
+        passed[(label, side)] = holds and abs(delay / result[f"long_{side}_delay"] - 1) <= 0.1
+    sides = [side for _, _, side in names[::3]]
+    assert all(passed[("long", side)] and passed[("at", side)] for side in sides)
+    assert not all(passed[("past", side)] for side in sides)
