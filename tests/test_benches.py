@@ -191,3 +191,134 @@ def test_tap_with_a_path(tmp_path):
 def test_tap_near_its_bound(tmp_path, share, above):
     resistance = TYPICAL.vdd / (share * current_bound() * 1e-12)
     assert (with_path(resistance, tmp_path) > current_bound()) == above
+
+
+# flip-flop bench against a transient and a toggle check written here
+
+FLOP = "ds_hv_dfrbp_1"
+
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    return simulate(bench(FLOP), ["hv_dfrbp_1"], tmp_path_factory.mktemp(FLOP))
+
+
+def test_flop_delay_and_energy(flop, tmp_path):
+    # CLK rises at 1, 6, 11, 16 and 21 ns, and D changes 1.25 ns ahead of each rise from the second on,
+    # so that Q rises at 6 and 16 ns and falls at 11 and 21 ns
+    vdd, half = TYPICAL.vdd, TYPICAL.vdd / 2
+    deck = f"""flip-flop at a 5 ns clock with D from a source
+vsupply dd 0 {vdd}
+vreset reset 0 pwl(0 0 0.2n 0 0.325n {vdd})
+vclock clk 0 pulse(0 {vdd} 1n 125p 125p 2.375n 5n)
+vdata d 0 pulse(0 {vdd} 4.75n 125p 125p 4.875n 10n)
+xff clk d q qn reset dd 0 hv_dfrbp_1
+cq q 0 {LOAD}
+cqn qn 0 {LOAD}
+.tran 1p 26n
+.meas tran rising trig v(clk) val={half} rise=2 targ v(q) val={half} rise=1
+.meas tran falling trig v(clk) val={half} rise=3 targ v(q) val={half} fall=1
+.meas tran later trig v(clk) val={half} rise=4 targ v(q) val={half} rise=2
+.meas tran drawn integ i(vsupply) from=5.5n to=25.5n
+.end
+"""
+    found = simulate(deck, ["hv_dfrbp_1"], tmp_path)
+    rising, falling = figure(found, "rising") * 1e12, figure(found, "falling") * 1e12
+    assert figure(found, "later") * 1e12 == pytest.approx(rising, rel=0.002)
+    assert figure(flop, "delay_clk_rise_ps") == pytest.approx(rising, rel=0.02)
+    assert figure(flop, "delay_clk_fall_ps") == pytest.approx(falling, rel=0.02)
+    assert figure(flop, "delay_ps") == pytest.approx(max(rising, falling), rel=0.02)
+
+    # four CLK cycles, in which Q and Q_N each rise twice
+    energy = (vdd * -figure(found, "drawn") - 4 * LOAD * vdd**2) / 4 * 1e15
+    assert figure(flop, "energy_fj") == pytest.approx(energy, rel=0.05)
+
+
+def crossings(times, levels, level):
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), v1 > v0))
+    return found
+
+
+def toggles(times, levels, start, stop, cycles, vdd):
+    """Q crosses VDD/2 once a cycle between start and stop, and between crossings reaches 90% or 10% of VDD."""
+    inside = [(time, level) for time, level in zip(times, levels) if start <= time <= stop]
+    times, levels = [time for time, _ in inside], [level for _, level in inside]
+    found = crossings(times, levels, vdd / 2)
+    if len(found) != cycles:
+        return False
+    for (begin, rising), (end, _) in zip(found, found[1:]):
+        between = [level for time, level in zip(times, levels) if begin <= time <= end]
+        if (max(between) < 0.9 * vdd) if rising else (min(between) > 0.1 * vdd):
+            return False
+    return True
+
+
+def test_crossings_read():
+    times, levels = [0, 1, 2, 3, 4], [0, 2, 0, 2, 2]
+    assert crossings(times, levels, 1) == [(0.5, True), (1.5, False), (2.5, True)]
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ([0, 3.3, 0, 3.3, 0, 3.3, 0, 3.3, 0], True),
+    ([0, 3.3, 0, 3.3, 3.3, 3.3, 0, 3.3, 0], False),
+    ([0, 3.3, 0, 2.9, 0, 3.3, 0, 3.3, 0], False),
+    ([0, 3.3, 0.4, 3.3, 0, 3.3, 0, 3.3, 0], False),
+])
+def test_toggles_judged(levels, expected):
+    # eight samples a cycle apart hold a square wave; a missed edge, a short rise and a short fall fail
+    times = [0.5 + index for index in range(len(levels))]
+    assert toggles(times, levels, 0, 9, 8, 3.3) is expected
+
+
+def test_flop_toggle_edge(flop, tmp_path):
+    # D from Q_N, as in the bench, with 8 cycles to settle and 8 judged
+    vdd, mhz = TYPICAL.vdd, figure(flop, "toggle_mhz")
+    lines, periods = [], {}
+    for label, factor in (("under", 0.97), ("over", 1.03)):
+        period = 1 / (factor * mhz * 1e6)
+        periods[label] = period
+        lines += [
+            f"vsupply_{label} dd_{label} 0 {vdd}",
+            f"vclock_{label} clk_{label} 0 pulse(0 {vdd} {1e-9 + period / 2:.6e} 125p 125p "
+            f"{period / 2 - 125e-12:.6e} {period:.6e})",
+            f"xff_{label} clk_{label} qn_{label} q_{label} qn_{label} reset dd_{label} 0 hv_dfrbp_1",
+            f"cq_{label} q_{label} 0 {LOAD}",
+            f"cqn_{label} qn_{label} 0 {LOAD}",
+        ]
+    stop = 1e-9 + 17 * max(periods.values())
+    deck = "\n".join(["flip-flop toggled either side of its rate", f"vreset reset 0 pwl(0 0 0.4n 0 0.525n {vdd})",
+                      *lines, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6e}",
+                      "wrdata levels.txt v(q_under) v(q_over)", "quit 0", ".endc", ".end"]) + "\n"
+    simulate(deck, ["hv_dfrbp_1"], tmp_path)
+    header, *rows = (tmp_path / "levels.txt").read_text().splitlines()
+    assert header.split() == ["time", "v(q_under)", "v(q_over)"]
+    columns = list(zip(*[[float(word) for word in row.split()] for row in rows]))
+    judged = {}
+    for number, label in enumerate(("under", "over"), start=1):
+        first = 1e-9 + periods[label] / 2
+        judged[label] = toggles(columns[0], columns[number], first + 8 * periods[label],
+                                first + 16 * periods[label], 8, vdd)
+    assert judged == {"under": True, "over": False}
+
+
+@pytest.mark.parametrize("data", ["0", "dd_t", "q_t"])
+def test_flop_that_cannot_toggle_has_no_rate(tmp_path, data):
+    # D tied low, tied high, or taken from Q, so that no CLK rise changes Q
+    text = edited(bench(FLOP), "x_t clk_t qn_t q_t qn_t reset dd_t 0 hv_dfrbp_1",
+                  f"x_t clk_t {data} q_t qn_t reset dd_t 0 hv_dfrbp_1")
+    with pytest.raises(spice.SpiceError):
+        simulate(text, ["hv_dfrbp_1"], tmp_path)
+    assert "toggle_mhz" not in figures((tmp_path / "deck.log").read_text())
+
+
+@pytest.mark.parametrize("source", ["vd_clk d_clk 0 0", "vd_clk d_clk 0 pulse(0 {vdd} 7n 125p 125p 3.875n 8n)"])
+def test_flop_that_misses_its_edges(tmp_path, source):
+    # D held low, and D late for the CLK rise at 6 ns, so that Q does not follow it there
+    text = bench(FLOP)
+    line = next(line for line in text.splitlines() if line.startswith("vd_clk "))
+    with pytest.raises(spice.SpiceError):
+        simulate(edited(text, line, source), ["hv_dfrbp_1"], tmp_path)
+    assert "delay_ps" not in figures((tmp_path / "deck.log").read_text())

@@ -4,20 +4,20 @@ hv_dfrbp_1 datasheet bench: CLK to Q delay, internal energy and toggle rate at 1
 * (energy drawn from the copy's own supply - 2*cload*vdd^2)/2, the energy of one CLK cycle.
 * both copies start cleared by RESET_B and every output carries cload
 .param cload=10f
-.param per_t=4n
+.param per_t=4n active=1
 .csparam supply={vdd}
 .csparam load={cload}
 vreset reset 0 pwl(0 0 0.4n 0 0.525n {vdd})
 
 * copy clk: D from a source, 1 ns ahead of each CLK rise, so that Q rises at 6 ns and falls at 10 ns
 vdd_clk dd_clk 0 {vdd}
-vclk_clk clk_clk 0 pulse(0 {vdd} 2n 125p 125p 1.875n 4n)
-vd_clk d_clk 0 pulse(0 {vdd} 5n 125p 125p 3.875n 8n)
+vclk_clk clk_clk 0 pulse(0 {vdd*active} 2n 125p 125p 1.875n 4n)
+vd_clk d_clk 0 pulse(0 {vdd*active} 5n 125p 125p 3.875n 8n)
 x_clk clk_clk d_clk q_clk qn_clk reset dd_clk 0 hv_dfrbp_1
 c_clk_q q_clk 0 {cload}
 c_clk_qn qn_clk 0 {cload}
 
-* copy t: D from Q_N, so that Q toggles on every CLK rise; its clock starts 1 ns after reset
+* copy t: D from Q_N, so that Q toggles on every CLK rise, and its first CLK rise 1 ns after reset
 vdd_t dd_t 0 {vdd}
 vclk_t clk_t 0 pulse(0 {vdd} {1n+per_t/2} 125p 125p {per_t/2-125p} {per_t})
 x_t clk_t qn_t q_t qn_t reset dd_t 0 hv_dfrbp_1
@@ -26,9 +26,10 @@ c_t_qn qn_t 0 {cload}
 
 .control
 * vectors made before the first transient live in the const plot, so they outlast every run
-* the search keeps below 4 GHz, where the 125 ps ramps still fit in every half period,
-* and 9 halvings of its 16:1 range on a log scale leave a bracket of 0.54%
-let fmin = 200e6
+* the search keeps below 4 GHz, where the 125 ps ramps still fit in every half period, and 9 halvings
+* of its 8:1 range on a log scale leave a bracket of 0.41%. It starts at 400 MHz, which keeps the
+* failing steps short.
+let fmin = 400e6
 let fmax = 3.2e9
 let steps = 9
 let step = 0
@@ -40,6 +41,7 @@ let period = 1/fmin
 let first = 0
 let start = 0
 let stop = 0
+let pace = 0
 let count = 0
 let index = 0
 let level = 0
@@ -50,6 +52,8 @@ let last = 0
 let opening = 0
 let shortest = 0
 let longest = 0
+let trace = 0
+let times = 0
 
 * delay and energy over the CLK rises at 6 ns and 10 ns
 * the step is 5 ps, because with 2 ps ngspice aborts at edges on round times (timestep too small)
@@ -74,23 +78,29 @@ echo "delay_clk_fall_ps = $&fall_ps"
 echo "delay_ps = $&delay"
 echo "energy_fj = $&energy"
 
-* toggle rate, by bisection. CLK rise n of copy t starts its ramp at 1 ns + (n + 1/2) periods.
-* Over cycles 4 to 9 the level of Q drives a trigger that flips at 10% and 90% of VDD, so that each
-* flip is a full output edge. A rate passes with at least 5 flips, every gap between two of them within
-* half a period of one period, at most 2 periods from the start to the first flip and at most 1.5 from
-* the last flip to the end. A missed capture leaves a gap of two periods, and a stuck Q or an edge that
-* falls short of 10% or 90% gives no flip.
+* toggle rate, by bisection, while copy clk rests. CLK rise n of copy t starts its ramp at
+* 1 ns + (n + 1/2) periods. Over cycles 2 to 7 the level of Q drives a trigger that flips at 10% and
+* 90% of VDD, so that each flip is a full output edge. A rate passes with at least 5 flips, every gap
+* between two of them within half a period of one period, at most 2 periods from the start to the
+* first flip and at most 1.5 from the last flip to the end. A missed capture leaves a gap of two
+* periods, and a stuck Q or an edge that falls short of 10% or 90% gives no flip.
+* The step is 5 ps, or a 200th of the period where that is longer, to keep the slow steps short.
+alterparam active=0
 while step lt steps
   let rate = sqrt(low*high)
   let period = 1/rate
   alterparam per_t = $&period
   reset
   let first = 1e-9 + period/2
-  let start = first + 4*period
-  let stop = first + 10*period
-  tran 5p $&stop $&start
-  * trigger
-  let count = length(time)
+  let start = first + 2*period
+  let stop = first + 8*period
+  let pace = max(5e-12, period/200)
+  tran $&pace $&stop $&start
+  * trigger, in the const plot, where a name is found far sooner than among the transient's vectors
+  let trace = v(q_t)
+  let times = time
+  setplot const
+  let count = length(times)
   let index = 0
   let state = 0
   let flips = 0
@@ -99,8 +109,8 @@ while step lt steps
   let shortest = stop - start
   let longest = 0
   while index lt count
-    let level = v(q_t)[index]
-    let now = time[index]
+    let level = trace[index]
+    let now = times[index]
     if level lt 0.1*supply and state ge 0
       if state gt 0
         let flips = flips + 1
