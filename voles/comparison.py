@@ -36,6 +36,13 @@ THRESHOLDS = {
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 
+# a table's two variables, each with the datasheet point on it in seconds or farads
+Axis = collections.namedtuple("Axis", "names value unit")
+Table = collections.namedtuple("Table", "label first second")
+DELAY = Table("slew and load", Axis(SLEW_VARIABLES, SLEW, "time"), Axis(LOAD_VARIABLES, LOAD, "capacitance"))
+CONSTRAINT = Table("constrained and related pin transition", Axis(("constrained_pin_transition",), SLEW, "time"),
+                   Axis(("related_pin_transition",), SLEW, "time"))
+
 Pair = collections.namedtuple("Pair", "ours kit timed")
 
 # hv_tie_1 drives both outputs, so it is set against the kit's two tie cells together, by area only
@@ -47,9 +54,12 @@ PAIRS = (
     Pair("hv_tap_1", (), False),
 )
 
+FLOPS = (("hv_dfrbp_1", "sg13g2_dfrbp_1"),)
+
 NO_TAP = "the kit's Liberty has no tap cell"
 
 Row = collections.namedtuple("Row", "ours kit area delay capacitance energy")
+FlopRow = collections.namedtuple("FlopRow", "ours kit area delay setup hold")
 
 
 class ComparisonError(liberty_view.LibertyError):
@@ -135,7 +145,7 @@ def bilinear(first, second, values, x, y, where):
             + t * (1 - u) * values[i + 1][j] + t * u * values[i + 1][j + 1])
 
 
-def interpolate(library, group, name, where):
+def interpolate(library, group, name, where, kind=DELAY):
     """The table `name` of a timing or internal_power group at the datasheet point, in the library's units."""
     where = f"{where}, {name}"
     found = group.get_groups(name)
@@ -148,12 +158,12 @@ def interpolate(library, group, name, where):
         raise ComparisonError(f"{where}: no template {template_name!r} in {library.path}")
 
     variables = [plain(template.get(key, "")) for key in ("variable_1", "variable_2")]
-    if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
-        swapped = False
-    elif variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
-        swapped = True
+    if variables[0] in kind.first.names and variables[1] in kind.second.names:
+        axes = (kind.first, kind.second)
+    elif variables[0] in kind.second.names and variables[1] in kind.first.names:
+        axes = (kind.second, kind.first)
     else:
-        raise ComparisonError(f"{where}: template {template_name} is over {variables}, not slew and load")
+        raise ComparisonError(f"{where}: template {template_name} is over {variables}, not {kind.label}")
 
     indices = []
     for key in ("index_1", "index_2"):
@@ -169,8 +179,7 @@ def interpolate(library, group, name, where):
         raise ComparisonError(f"{where}: values are not {len(indices[0])} by {len(indices[1])}")
 
     # round away the last bits of the unit conversion, so that a point on an index end stays inside
-    slew, load = round(SLEW / library.time, 12), round(LOAD / library.capacitance, 12)
-    point = (load, slew) if swapped else (slew, load)
+    point = [round(variable.value / getattr(library, variable.unit), 12) for variable in axes]
     return bilinear(indices[0], indices[1], values, *point, where)
 
 
@@ -245,6 +254,111 @@ def lef_area(path, cell_name):
     return width * height
 
 
+# flip-flops
+
+def flop(library, cell_name):
+    """The ff group of a cell: its state and inverse variables and its clocked_on, next_state, clear and preset."""
+    where = f"{library.path}: {cell_name}"
+    groups = library.cell(cell_name).get_groups("ff")
+    if len(groups) != 1:
+        raise ComparisonError(f"{where}: {len(groups)} ff groups, not one")
+    group = groups[0]
+    names = [plain(name) for name in group.args]
+    if len(names) != 2 or not all(names):
+        raise ComparisonError(f"{where}: ff {names} does not name a state and its inverse")
+    found = {"state": names[0], "inverse": names[1]}
+    for key in ("clocked_on", "next_state", "clear", "preset"):
+        found[key] = plain(group[key]) if key in group else None
+    for key in ("clocked_on", "next_state"):
+        if not found[key]:
+            raise ComparisonError(f"{where}: ff has no {key}")
+    return found
+
+
+def pin(library, cell_name, name, direction):
+    found = [group for group in pins(library, cell_name, direction) if plain(group.args[0]) == name]
+    if len(found) != 1:
+        raise ComparisonError(f"{library.path}: {cell_name} has {len(found)} {direction} pins {name}, not one")
+    return found[0]
+
+
+def state_output(library, cell_name):
+    """The output pin whose function is the ff group's state variable."""
+    state = flop(library, cell_name)["state"]
+    found = [group for group in pins(library, cell_name, "output") if plain(group.get("function", "")) == state]
+    if len(found) != 1:
+        raise ComparisonError(f"{library.path}: {cell_name} has {len(found)} outputs with the function {state}, not one")
+    return found[0]
+
+
+def timing_group(library, cell_name, owner, related, timing_type):
+    """The one timing group of a pin with this related pin and timing_type, and its place for messages."""
+    where = f"{library.path}: {cell_name}, {timing_type} from {related} to {plain(owner.args[0])}"
+    found = [group for group in owner.get_groups("timing")
+             if plain(group.get("related_pin", "")) == related and plain(group.get("timing_type", "")) == timing_type]
+    if len(found) != 1:
+        raise ComparisonError(f"{where}: {len(found)} timing groups, not one")
+    return found[0], where
+
+
+def clock_to_output(library, cell_name):
+    """The greater of cell_rise and cell_fall from the clock to the state output, in seconds."""
+    clock = flop(library, cell_name)["clocked_on"]
+    group, where = timing_group(library, cell_name, state_output(library, cell_name), clock, "rising_edge")
+    return max(interpolate(library, group, name, where) for name in ("cell_rise", "cell_fall")) * library.time
+
+
+def constraint(library, cell_name, timing_type):
+    """The greater of rise_constraint and fall_constraint of the data pin against the clock, in seconds."""
+    found = flop(library, cell_name)
+    data = pin(library, cell_name, found["next_state"], "input")
+    group, where = timing_group(library, cell_name, data, found["clocked_on"], timing_type)
+    return max(interpolate(library, group, name, where, CONSTRAINT)
+               for name in ("rise_constraint", "fall_constraint")) * library.time
+
+
+def flop_functions(library, cell_name):
+    """The ff group's functions and each output's, with the state variables named alike in every library."""
+    found = flop(library, cell_name)
+    names = {found["state"]: "state", found["inverse"]: "inverse"}
+    parsed = {}
+    texts = {key: found[key] for key in ("clocked_on", "next_state", "clear", "preset") if found[key]}
+    texts.update({plain(group.args[0]): plain(group.get("function", ""))
+                  for group in pins(library, cell_name, "output")})
+    for key, text in texts.items():
+        try:
+            function = parse_boolean_function(text)
+        except Exception as error:
+            raise ComparisonError(f"{library.path}: {cell_name}, function {text!r} of {key} ({error})") from None
+        parsed[key] = function.subs({sympy.Symbol(name): sympy.Symbol(label) for name, label in names.items()},
+                                    simultaneous=True)
+    return parsed
+
+
+def check_flop(ours, kit, pair):
+    mine, theirs = flop_functions(ours, pair[0]), flop_functions(kit, pair[1])
+    same = set(mine) == set(theirs) and not any(sympy.satisfiable(sympy.Xor(mine[key], theirs[key])) for key in mine)
+    if not same:
+        raise ComparisonError(f"{pair[0]} in {ours.path} and {pair[1]} in {kit.path} differ in function")
+
+
+def compare_flops(ours, kit, lef_folder=LEF, kit_lef_path=None, pairs=FLOPS):
+    """One FlopRow per pair, each figure an (ours, kit's) tuple in um2 or seconds."""
+    kit_lef_path = kit_lef_path or kit_lef()
+    for library in (ours, kit):
+        library.check_thresholds()
+
+    rows = []
+    for mine, theirs in pairs:
+        check_flop(ours, kit, (mine, theirs))
+        area = (lef_area(Path(lef_folder) / f"{mine}.lef", mine), lef_area(kit_lef_path, theirs))
+        delay = (clock_to_output(ours, mine), clock_to_output(kit, theirs))
+        setup = (constraint(ours, mine, "setup_rising"), constraint(kit, theirs, "setup_rising"))
+        hold = (constraint(ours, mine, "hold_rising"), constraint(kit, theirs, "hold_rising"))
+        rows.append(FlopRow(mine, theirs, area, delay, setup, hold))
+    return rows
+
+
 def compare(ours, kit, lef_folder=LEF, kit_lef_path=None, pairs=PAIRS):
     """One Row per pair, each figure an (ours, kit's) tuple in um2 or SI units, None where not compared."""
     kit_lef_path = kit_lef_path or kit_lef()
@@ -283,16 +397,18 @@ def shown(path):
     return str(path)
 
 
-def figures(pair, unit, digits):
+def figures(pair, unit, digits, signed=False):
+    """A signed figure, such as a hold time, has a ratio only where both figures are positive."""
     if pair is None:
         return ["-", "-", "-"]
     mine, theirs = pair
     if theirs is None:
         return [f"{mine / unit:.{digits}f}", "-", "-"]
-    return [f"{mine / unit:.{digits}f}", f"{theirs / unit:.{digits}f}", f"{mine / theirs:.2f}"]
+    ratio = f"{mine / theirs:.2f}" if not signed or (mine > 0 and theirs > 0) else "-"
+    return [f"{mine / unit:.{digits}f}", f"{theirs / unit:.{digits}f}", ratio]
 
 
-def document(ours, kit, rows, lef_folder=LEF, kit_lef_path=None):
+def document(ours, kit, rows, flop_rows=(), lef_folder=LEF, kit_lef_path=None):
     kit_lef_path = kit_lef_path or kit_lef()
     lines = [
         f"<!-- generated by voles.comparison from {shown(ours.path)}, {shown(lef_folder)}/*.lef, "
@@ -321,6 +437,27 @@ def document(ours, kit, rows, lef_folder=LEF, kit_lef_path=None):
         cells = [row.ours, kit_cells, *figures(row.area, 1, 3), *figures(row.delay, 1e-12, 1),
                  *figures(row.capacitance, 1e-15, 2), *figures(row.energy, 1e-15, 2)]
         lines.append("| " + " | ".join(cells) + " |")
+
+    if flop_rows:
+        lines += [
+            "",
+            "## Flip-flops",
+            "",
+            "Each flip-flop is set against the kit's flip-flop of the same function, as the ff groups and output "
+            "functions of both Liberty files state it. The CLK to Q delay is the greater of cell_rise and cell_fall "
+            f"in the rising_edge timing group of Q, at the point above. Setup and hold are the greater of "
+            f"rise_constraint and fall_constraint in the setup_rising and hold_rising groups of D, read at "
+            f"{SLEW * 1e12:g} ps on both D and CLK. A hold or setup time can be negative, and its ratio is given "
+            "only where both figures are positive.",
+            "",
+            "| cell | kit's cell | area (um2) | kit's area (um2) | ratio | CLK to Q (ps) | kit's CLK to Q (ps) | ratio "
+            "| setup (ps) | kit's setup (ps) | ratio | hold (ps) | kit's hold (ps) | ratio |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row in flop_rows:
+            cells = [row.ours, row.kit, *figures(row.area, 1, 3), *figures(row.delay, 1e-12, 1),
+                     *figures(row.setup, 1e-12, 1, signed=True), *figures(row.hold, 1e-12, 1, signed=True)]
+            lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -331,7 +468,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         ours, kit = Library(args.ours), Library(kit_liberty())
-        text = document(ours, kit, compare(ours, kit))
+        text = document(ours, kit, compare(ours, kit), compare_flops(ours, kit))
     except ComparisonError as error:
         sys.exit(f"voles.comparison: {error}")
     args.out.parent.mkdir(parents=True, exist_ok=True)

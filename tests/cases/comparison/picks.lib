@@ -29,6 +29,12 @@ library (voles_hv_picks) {
     index_1 ("0.02, 0.075, 0.15, 0.3, 0.6, 1.2, 2.4");
     index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.075, 0.3, 1.2");
+    index_2 ("0.075, 0.3, 1.2");
+  }
   cell (grid) {
     area : 1.0;
     cell_leakage_power : 1.0;
@@ -253,6 +259,324 @@ library (voles_hv_picks) {
       rise_capacitance : 0.004;
       fall_capacitance : 0.004;
       max_transition : 2.4;
+    }
+  }
+  cell (flop_rise_greater) {
+    area : 50.0;
+    cell_leakage_power : 1.0;
+    ff (IQ, IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.3, 0.3", "0.3, 0.3");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        cell_rise (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.003;
+      min_pulse_width_high : 0.3;
+      min_pulse_width_low : 0.3;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.15, 0.15", "0.15, 0.15");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.05, 0.05", "0.05, 0.05");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("-0.02, -0.02", "-0.02, -0.02");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.004;
+      min_pulse_width_low : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+      }
+    }
+  }
+  cell (flop_fall_greater) {
+    area : 50.0;
+    cell_leakage_power : 1.0;
+    ff (IQ, IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.3, 0.3", "0.3, 0.3");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        cell_rise (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.0001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.003;
+      min_pulse_width_high : 0.3;
+      min_pulse_width_low : 0.3;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.1, 0.1", "0.1, 0.1");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.15, 0.15", "0.15, 0.15");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("-0.02, -0.02", "-0.02, -0.02");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.05, 0.05", "0.05, 0.05");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.004;
+      min_pulse_width_low : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.001, 1000");
+          index_2 ("0.001, 1000");
+          values ("0.9, 0.9", "0.9, 0.9");
+        }
+      }
     }
   }
 }
