@@ -11,13 +11,14 @@ from voles.template import ROOT
 
 CASE = ROOT / "tests" / "cases" / "datasheet"
 TYP, SLOW = "typ_3p30V_25C", "slow_3p00V_125C"
-WIDTHS = {"hv_inv_1": 2.88, "hv_tie_1": 2.4, "hv_tap_1": 0.48}
+WIDTHS = {"hv_inv_1": 2.88, "hv_tie_1": 2.4, "hv_tap_1": 0.48, "hv_dfrbp_1": 16.32}
 HEIGHT = 4.62
 VALUES = "run/spec/values.csv"
 REPORT = "run/report.json"
 INV_TYP = f"run/spec/ds_hv_inv_1/{TYP}/run.log"
 INV_SLOW = f"run/spec/ds_hv_inv_1/{SLOW}/run.log"
 TAP_SLOW = f"run/spec/tap_hv_tap_1/{SLOW}/run.log"
+FLOP_TYP = f"run/spec/ds_hv_dfrbp_1/{TYP}/run.log"
 
 
 def draw(path, cell, width):
@@ -89,6 +90,27 @@ def edit(path, old, new):
     return change
 
 
+def edit_liberty(path, old, new):
+    """An edit of a Liberty file that the run then names with its new digest, so that only its content is at fault."""
+    def change(root):
+        edit(path, old, new)(root)
+        file = root / path
+        change_report(root, lambda report: report["inputs"].update({path: digest(file)}))
+    return change
+
+
+def flop_edit(path, old, new):
+    """An edit inside the flip-flop's cell group only."""
+    def change(root):
+        file = root / path
+        text = file.read_text()
+        start = text.index("cell (hv_dfrbp_1)")
+        assert old in text[start:]
+        file.write_text(text[:start] + text[start:].replace(old, new, 1))
+        change_report(root, lambda report: report["inputs"].update({path: digest(file)}))
+    return change
+
+
 def status(row, value):
     def change(root):
         def update(report):
@@ -141,12 +163,72 @@ def test_cell_without_bench(root):
     assert "L_HI = 1 and L_LO = 0" in tie
 
 
-def test_flip_flop_is_left_out_with_a_line(root, capsys):
-    with (root / "library.yaml").open("a") as library:
-        library.write("  hv_dfrbp_1:\n    netlist: cells/hv_dfrbp_1.cdl\n    macro: macros/hv_dfrbp_1.rb\n"
-                      "    flop: {clock: CLK, data: D, clear: RESET_B, q: Q, q_n: Q_N}\n")
-    assert "hv_dfrbp_1" not in documents(root)
-    assert capsys.readouterr().out.count("hv_dfrbp_1: no datasheet") == 1
+def test_flop_sheet(root):
+    text = documents(root)["hv_dfrbp_1"]
+    assert "D flip-flop with the outputs Q and Q_N = !Q. It takes D at the rising edge of CLK" in text
+    flop = columns(text)
+    assert flop["CLK to Q delay (ps)"] == ["708.999", "1028.01"]
+    assert flop["bound of hv_dfrbp_1_clk_to_q_typ"] == ["at most 709 ps, met", "-"]
+    assert flop["bound of hv_dfrbp_1_clk_to_q_slow"] == ["-", "at most 1028 ps, missed"]
+    assert flop["energy per CLK cycle (fJ)"] == ["640.25", "520.5"]
+    assert flop["highest clock rate (MHz)"] == ["999.99", "650.01"]
+    assert flop["bound of hv_dfrbp_1_toggle_typ"] == ["at least 1000 MHz, missed", "-"]
+    assert flop["bound of hv_dfrbp_1_toggle_slow"] == ["-", "at least 650 MHz, met"]
+    assert flop["RESET_B"] == ["input", "4.13", "4.02"]
+    assert "an area of 75.3984 um2" in text
+
+
+def table_rows(text, header):
+    """The rows of the table that starts with header, keyed by their first two cells."""
+    lines = text.splitlines()
+    start = lines.index(header)
+    rows = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("| "):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        rows[tuple(cells[:2])] = cells[2:]
+    return rows
+
+
+def test_flop_arcs_at_the_datasheet_point(root):
+    # every case table holds its datasheet entry first, and the slow corner is the typical one times 1.5
+    arcs = table_rows(documents(root)["hv_dfrbp_1"], f"| arc | output edge | delay at {TYP} (ps) | delay at {SLOW} (ps) "
+                                                     f"| transition at {TYP} (ps) | transition at {SLOW} (ps) |")
+    assert arcs == {
+        ("CLK rising to Q", "rise"): ["450", "675", "200", "300"],
+        ("CLK rising to Q", "fall"): ["420", "630", "180", "270"],
+        ("CLK rising to Q_N", "rise"): ["430", "645", "210", "315"],
+        ("CLK rising to Q_N", "fall"): ["410", "615", "190", "285"],
+        ("RESET_B falling to Q (clear)", "fall"): ["300", "450", "170", "255"],
+        ("RESET_B falling to Q_N (preset)", "rise"): ["250", "375", "200", "300"],
+    }
+
+
+def test_flop_checks_and_pulse_widths(root):
+    text = documents(root)["hv_dfrbp_1"]
+    checks = table_rows(text, f"| check | pin and edge | {TYP} (ps) | {SLOW} (ps) |")
+    assert checks == {
+        ("setup", "D rising"): ["150", "225"],
+        ("setup", "D falling"): ["120", "180"],
+        ("hold", "D rising"): ["-20", "-30"],
+        ("hold", "D falling"): ["-50", "-75"],
+        ("recovery", "RESET_B rising"): ["110", "165"],
+        ("removal", "RESET_B rising"): ["20", "30"],
+    }
+    widths = columns(text)
+    assert widths["CLK high"] == ["280", "420"]
+    assert widths["CLK low"] == ["310", "465"]
+    assert widths["RESET_B low"] == ["260", "390"]
+
+
+def test_flop_constraint_between_entries(root):
+    # the typical template's D index moves to 0.05 ns, so that 75 ps lies a tenth of the way to 0.3 ns
+    edit_liberty("lib/typ.lib", 'index_1 ("0.075, 0.3, 1.2");\n    index_2 ("0.075, 0.3, 1.2");',
+                 'index_1 ("0.05, 0.3, 1.2");\n    index_2 ("0.075, 0.3, 1.2");')(root)
+    checks = table_rows(documents(root)["hv_dfrbp_1"], f"| check | pin and edge | {TYP} (ps) | {SLOW} (ps) |")
+    assert checks[("setup", "D rising")] == ["155", "225"]
+    assert checks[("hold", "D falling")] == ["-54", "-75"]
 
 
 def test_cell_missing_from_the_liberty_fails(root):
@@ -205,9 +287,38 @@ FAULTS = {
     "wrong unit": (edit(VALUES, "183.001,ps", "183.001,ns"), ["values.csv", "hv_inv_1_delay_slow", SLOW]),
     "schematic netlist": (edit(VALUES, "1150.01,MHz,layout", "1150.01,MHz,schematic"), ["values.csv", SLOW, "schematic"]),
     "status disagrees": (status("hv_inv_1_delay_slow", "pass"), ["report.json", "hv_inv_1_delay_slow"]),
+    "capacitance with a unit": (edit_liberty("lib/typ.lib", "capacitance : 0.0031;", "capacitance : 0.0031ff;"),
+                                ["lib/typ.lib", "hv_inv_1, pin A capacitance", "0.0031ff"]),
     "stale liberty": (edit("lib/slow.lib", "capacitance : 0.00296", "capacitance : 0.003"), ["lib/slow.lib", "differs"]),
     "lef not read by the run": (lambda root: change_report(root, lambda report: report["inputs"].pop("lef/hv_tap_1.lef")),
                                 ["lef/hv_tap_1.lef", "not among the inputs"]),
+    "no flop toggle rate": (edit(FLOP_TYP, "toggle_mhz = 999.99\n", ""), ["run.log", "hv_dfrbp_1", TYP, "toggle_mhz"]),
+    "no flop cell": (edit_liberty("lib/slow.lib", "cell (hv_dfrbp_1)", "cell (hv_dfrbp_9)"),
+                     ["lib/slow.lib", "no cell hv_dfrbp_1", SLOW]),
+    "no hold table": (flop_edit("lib/slow.lib", 'fall_constraint (constraint_3x3) {\n          values ( \\\n            "-0.075',
+                                'fall_table (constraint_3x3) {\n          values ( \\\n            "-0.075'),
+                      ["lib/slow.lib", "hold_rising from CLK to D, fall_constraint: no table"]),
+    "garbled hold table": (flop_edit("lib/typ.lib", '"-0.05, -0.02, 0.02"', '"-0.05, late, 0.02"'),
+                           ["lib/typ.lib", "hold_rising from CLK to D, fall_constraint", "late"]),
+    "short setup table": (flop_edit("lib/typ.lib", '"0.15, 0.12, 0.08", ', ""),
+                          ["lib/typ.lib", "setup_rising from CLK to D, rise_constraint: values are not 3 by 3"]),
+    "no recovery group": (flop_edit("lib/typ.lib", "timing_type : recovery_rising;", "timing_type : recovery_falling;"),
+                          ["lib/typ.lib", "recovery_rising from CLK to RESET_B: 0 timing groups, not one"]),
+    "no clear arc": (flop_edit("lib/slow.lib", "timing_type : clear;", "timing_type : combinational;"),
+                     ["lib/slow.lib", "clear from RESET_B to Q: 0 timing groups, not one"]),
+    "no pulse width": (flop_edit("lib/typ.lib", "      min_pulse_width_high : 0.28;\n", ""),
+                       ["lib/typ.lib", "pin CLK, min_pulse_width_high: missing"]),
+    "garbled pulse width": (flop_edit("lib/slow.lib", "min_pulse_width_low : 0.39;", "min_pulse_width_low : 0.39ns;"),
+                            ["lib/slow.lib", "pin RESET_B, min_pulse_width_low", "0.39ns"]),
+    "pulse width of zero": (flop_edit("lib/slow.lib", "min_pulse_width_low : 0.39;", "min_pulse_width_low : 0;"),
+                            ["lib/slow.lib", "pin RESET_B, min_pulse_width_low: 0 is not a positive width"]),
+    "clear of the wrong sense": (flop_edit("lib/typ.lib", 'clear : "!RESET_B";', 'clear : "RESET_B";'),
+                                 ["lib/typ.lib", "clear 'RESET_B' in place of a D flip-flop"]),
+    "outputs swapped": (flop_edit("lib/typ.lib", 'function : "IQ";', 'function : "IQN";'),
+                        ["lib/typ.lib", "Q function 'IQN'"]),
+    "no ff group": (flop_edit("lib/typ.lib", "ff (IQ, IQN)", "latch (IQ, IQN)"), ["lib/typ.lib", "0 ff groups, not one"]),
+    "no slew threshold": (edit_liberty("lib/typ.lib", "  slew_upper_threshold_pct_rise : 80;\n", ""),
+                          ["lib/typ.lib", "no slew_upper_threshold_pct_rise"]),
 }
 
 

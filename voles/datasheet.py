@@ -16,7 +16,7 @@ from pathlib import Path
 
 import klayout.lay
 
-from voles import lef, liberty_view, library, spice
+from voles import comparison, lef, liberty_view, library, spice
 from voles.liberty_view import plain
 from voles.template import ROOT
 
@@ -56,13 +56,33 @@ FIGURES = {
                           "0 V to VDD draws, divided by VDD."),
 }
 
+# the flip-flop's bench prints the same figures, taken on CLK and Q
+FLOP_FIGURES = {
+    "delay_ps": Figure("CLK to Q delay", "ps",
+                       "The CLK to Q delay (delay_ps) is the greater of Q rising and Q falling, from 50% of VDD at "
+                       "CLK to 50% at Q, with a 100 ps CLK ramp (10% to 90% of VDD), D settled 1 ns before each "
+                       "CLK rise and 10 fF on both outputs."),
+    "energy_fj": Figure("energy per CLK cycle", "fJ",
+                        "The energy per CLK cycle (energy_fj) is the energy that the cell's own supply delivers over "
+                        "two CLK cycles, in which Q and Q_N each rise and fall once, less the C·VDD² of both loads, "
+                        "halved. Q toggles once in each cycle, so it is also the internal energy per toggle of Q."),
+    "toggle_mhz": Figure("highest clock rate", "MHz",
+                         "The highest clock rate (toggle_mhz) is the highest CLK frequency at which Q, with D driven "
+                         "from Q_N and 10 fF on both outputs, still changes at every CLK rise and reaches 10% and "
+                         "90% of VDD at each edge, found by bisection to within 0.41%."),
+}
+
 # bench name prefixes, each with the figures its decks print
 BENCHES = {
     "ds": ("delay_ps", "energy_fj", "toggle_mhz"),
     "tap": ("rail_current_pa", "rail_cap_ff"),
 }
 
+EDGES = {"rise": "rising", "fall": "falling"}
+
 LEAKAGE = "The leakage is the Liberty's cell_leakage_power, the mean over every input state."
+FLOP_LEAKAGE = ("The leakage is the Liberty's cell_leakage_power, the mean over every state of {clock}, {data}, "
+                "{clear} and the stored bit.")
 BOUNDING_BOX = "which takes in the NWell and ThickGateOx drawn beyond the outline"
 
 
@@ -71,6 +91,11 @@ class DatasheetError(liberty_view.LibertyError):
 
 
 class Liberty(liberty_view.Library):
+    error = DatasheetError
+
+
+class Timing(comparison.Library):
+    """A Liberty file read with its units, for the flip-flop's tables."""
     error = DatasheetError
 
 
@@ -141,6 +166,13 @@ class Line:
 
 
 @dataclasses.dataclass
+class FlopTiming:
+    arcs: list           # (arc, output edge, {corner: (delay, transition)}), in seconds
+    checks: list         # (check, pin and edge, {corner: seconds})
+    widths: list         # (pulse, {corner: seconds})
+
+
+@dataclasses.dataclass
 class Sheet:
     cell: str
     function: str
@@ -152,6 +184,7 @@ class Sheet:
     lines: list
     definitions: list
     gds: str             # relative to the project's root
+    timing: FlopTiming | None = None
 
 
 def number(text, where):
@@ -162,6 +195,12 @@ def number(text, where):
     if not math.isfinite(value):
         raise DatasheetError(f"{where}: {text!r} is not a finite number")
     return value
+
+
+def scalar(value, where):
+    """A numeric attribute. The parser reads 0.39ns as 0.39 with a unit, which plain() would drop, so the
+    attribute's whole text is judged."""
+    return number(str(value).strip().strip('"'), where)
 
 
 def shown(value):
@@ -359,7 +398,7 @@ def read_liberty(path):
         where = f"{path}: {name}"
         if "cell_leakage_power" not in cell:
             raise DatasheetError(f"{where}: no cell_leakage_power")
-        leakage = number(plain(cell["cell_leakage_power"]), f"{where}, cell_leakage_power") * picowatts
+        leakage = scalar(cell["cell_leakage_power"], f"{where}, cell_leakage_power") * picowatts
         functions, pins = {}, {}
         for pin in cell.get_groups("pin"):
             pin_name = plain(pin.args[0])
@@ -368,7 +407,7 @@ def read_liberty(path):
                 raise DatasheetError(f"{where}, pin {pin_name}: direction {direction!r}")
             capacitance = None
             if "capacitance" in pin:
-                capacitance = number(plain(pin["capacitance"]), f"{where}, pin {pin_name} capacitance") * femtofarads
+                capacitance = scalar(pin["capacitance"], f"{where}, pin {pin_name} capacitance") * femtofarads
             elif direction == "input":
                 raise DatasheetError(f"{where}, pin {pin_name}: an input with no capacitance")
             if "function" in pin:
@@ -431,7 +470,7 @@ def function_text(cell, liberties, kind):
     return f"{cell} is a 3.3 V thick-oxide cell with the function{plural} {' and '.join(equations)}."
 
 
-def figure_lines(config, run, values, cell, bench, corners):
+def figure_lines(config, run, values, cell, bench, corners, figures=FIGURES):
     """Lines of the performance table for one bench, and the spec rows it bears."""
     logs = {corner: read_log(run.folder / "spec" / bench / corner / "run.log", bench_figures(bench), cell, corner)
             for corner in corners}
@@ -460,8 +499,8 @@ def figure_lines(config, run, values, cell, bench, corners):
                 verdicts.setdefault(row, []).append(row.met(checked))
                 value = checked
             cells[corner] = shown(value)
-        unit = FIGURES[figure].unit
-        lines.append(Line(f"{FIGURES[figure].label} ({unit})", cells))
+        unit = figures[figure].unit
+        lines.append(Line(f"{figures[figure].label} ({unit})", cells))
         for row in rows:
             marks = {corner: f"{row.bound()}, {'met' if row.met(values[(row.name, corner)][0]) else 'missed'}"
                      for corner in corners if corner in row.corners}
@@ -476,6 +515,90 @@ def figure_lines(config, run, values, cell, bench, corners):
     return lines
 
 
+def flop_text(cell, flop):
+    return (f"{cell} is a 3.3 V thick-oxide D flip-flop with the outputs {flop.q} and {flop.q_n} = !{flop.q}. It "
+            f"takes {flop.data} at the rising edge of {flop.clock}, and while {flop.clear} is low it holds {flop.q} "
+            "at 0.")
+
+
+def check_flop_group(read, cell, flop):
+    """The Liberty's ff group and output functions must be the flip-flop of the cell list."""
+    found = comparison.flop(read, cell)
+    functions = {flop.q: found["state"], flop.q_n: found["inverse"]}
+    expected = {"clocked_on": flop.clock, "next_state": flop.data, "clear": f"!{flop.clear}", "preset": None}
+    wrong = [f"{key} {found[key]!r}" for key, value in expected.items()
+             if (found[key] or "").replace(" ", "") != (value or "")]
+    wrong += [f"{pin} function {plain(comparison.pin(read, cell, pin, 'output').get('function', ''))!r}"
+              for pin, state in functions.items()
+              if plain(comparison.pin(read, cell, pin, "output").get("function", "")) != state]
+    if wrong:
+        raise DatasheetError(f"{read.path}: {cell}: {', '.join(wrong)} in place of a D flip-flop on {flop.clock} "
+                             f"with {flop.data}, cleared by {flop.clear} low, {flop.q} = {found['state']} and "
+                             f"{flop.q_n} = {found['inverse']}")
+
+
+def flop_corner(path, cell, flop):
+    """(arcs, checks, widths) of one corner's Liberty, each figure in seconds, at the datasheet point."""
+    try:
+        read = Timing(path)
+        read.cell(cell)
+        read.check_thresholds()
+        check_flop_group(read, cell, flop)
+
+        arcs = []
+        for output in (flop.q, flop.q_n):
+            group, where = comparison.timing_group(read, cell, comparison.pin(read, cell, output, "output"),
+                                                   flop.clock, "rising_edge")
+            for edge in ("rise", "fall"):
+                arcs.append((f"{flop.clock} rising to {output}", edge,
+                             [comparison.interpolate(read, group, name, where) * read.time
+                              for name in (f"cell_{edge}", f"{edge}_transition")]))
+        for output, kind, edge in ((flop.q, "clear", "fall"), (flop.q_n, "preset", "rise")):
+            group, where = comparison.timing_group(read, cell, comparison.pin(read, cell, output, "output"),
+                                                   flop.clear, kind)
+            arcs.append((f"{flop.clear} falling to {output} ({kind})", edge,
+                         [comparison.interpolate(read, group, name, where) * read.time
+                          for name in (f"cell_{edge}", f"{edge}_transition")]))
+
+        checks = []
+        for pin, kind, edges in ((flop.data, "setup_rising", ("rise", "fall")),
+                                 (flop.data, "hold_rising", ("rise", "fall")),
+                                 (flop.clear, "recovery_rising", ("rise",)),
+                                 (flop.clear, "removal_rising", ("rise",))):
+            group, where = comparison.timing_group(read, cell, comparison.pin(read, cell, pin, "input"),
+                                                   flop.clock, kind)
+            for edge in edges:
+                value = comparison.interpolate(read, group, f"{edge}_constraint", where, comparison.CONSTRAINT)
+                checks.append((kind.split("_")[0], f"{pin} {EDGES[edge]}", value * read.time))
+
+        widths = []
+        for pin, level in ((flop.clock, "high"), (flop.clock, "low"), (flop.clear, "low")):
+            where = f"{path}: {cell}, pin {pin}, min_pulse_width_{level}"
+            group = comparison.pin(read, cell, pin, "input")
+            if f"min_pulse_width_{level}" not in group:
+                raise DatasheetError(f"{where}: missing")
+            value = scalar(group[f"min_pulse_width_{level}"], where)
+            if value <= 0:
+                raise DatasheetError(f"{where}: {value:g} is not a positive width")
+            widths.append((f"{pin} {level}", value * read.time))
+    except comparison.ComparisonError as error:
+        raise DatasheetError(str(error)) from None
+    return arcs, checks, widths
+
+
+def flop_timing(config, root, cell, flop):
+    """The flip-flop's arcs, checks and pulse widths at every corner, which each corner gives in the same order."""
+    read = {corner: flop_corner(root / entry["lib"][0], cell, flop) for corner, entry in config.corners.items()}
+    arcs, checks, widths = next(iter(read.values()))
+    return FlopTiming(
+        [(label, edge, {corner: found[0][number][2] for corner, found in read.items()})
+         for number, (label, edge, _) in enumerate(arcs)],
+        [(check, pin, {corner: found[1][number][2] for corner, found in read.items()})
+         for number, (check, pin, _) in enumerate(checks)],
+        [(label, {corner: found[2][number][1] for corner, found in read.items()})
+         for number, (label, _) in enumerate(widths)])
+
+
 def area_row(config, run, values, cell):
     rows = [row for row in config.rows if row.figure == f"{cell}.area_um2"]
     if not rows:
@@ -488,7 +611,7 @@ def area_row(config, run, values, cell):
     return row, found[0][0]
 
 
-def sheet(config, run, values, liberties, root, cell, kind):
+def sheet(config, run, values, liberties, root, cell, kind, flop=None):
     corners = list(config.corners)
     for corner, cells in liberties.items():
         if cell not in cells:
@@ -500,14 +623,19 @@ def sheet(config, run, values, liberties, root, cell, kind):
         check_input(run, root, path)
     width, height, lef_class, lef_pins = read_lef(lef_path, cell)
 
+    figures = FLOP_FIGURES if flop else FIGURES
     benches = benches_of(config, cell)
     lines, definitions = [], []
     for bench in benches:
-        lines += figure_lines(config, run, values, cell, bench, corners)
-        definitions += [FIGURES[figure].definition for figure in bench_figures(bench)]
+        lines += figure_lines(config, run, values, cell, bench, corners, figures)
+        definitions += [figures[figure].definition for figure in bench_figures(bench)]
     lines.append(Line("leakage (pW)", {corner: shown(cells[cell][2]) for corner, cells in liberties.items()}))
-    definitions.append(LEAKAGE)
+    definitions.append(FLOP_LEAKAGE.format(clock=flop.clock, data=flop.data, clear=flop.clear) if flop else LEAKAGE)
 
+    if flop:
+        return Sheet(cell, flop_text(cell, flop), pin_table(cell, lef_pins, liberties), width, height,
+                     area_row(config, run, values, cell), benches, lines, definitions, relative(gds, root),
+                     flop_timing(config, root, cell, flop))
     return Sheet(cell, function_text(cell, liberties, lef_class or kind), pin_table(cell, lef_pins, liberties),
                  width, height, area_row(config, run, values, cell), benches, lines, definitions, relative(gds, root))
 
@@ -529,11 +657,8 @@ def collect(run_folder, config_path=CONFIG, library_path=library.PATH, root=ROOT
         raise DatasheetError(f"{library_path}: {error}") from None
     sheets = []
     for name, cell in cells.items():
-        if getattr(cell, "flop", None):
-            print(f"{name}: no datasheet, the flip-flop's characterisation is not built yet")
-            continue
         kind = getattr(cell, "kind", "CORE")
-        sheets.append(sheet(config, run, values, liberties, root, name, kind))
+        sheets.append(sheet(config, run, values, liberties, root, name, kind, getattr(cell, "flop", None)))
     return config, run, sheets
 
 
@@ -600,6 +725,8 @@ def document(config, run, sheet):
     lines += [" ".join([text] + sheet.definitions), ""]
     lines += table(["figure"] + corners, [[line.label] + [line.by_corner.get(corner, "-") for corner in corners]
                                           for line in sheet.lines])
+    if sheet.timing:
+        lines += flop_sections(sheet.timing, corners)
 
     lines += ["", "## Source run", "",
               "The inputs digest is the first 12 hex digits of the SHA-256 of report.json's inputs, one "
@@ -608,6 +735,33 @@ def document(config, run, sheet):
                                        ["verdict", run.verdict], ["report.json written", run.written],
                                        ["inputs digest", run.digest]])
     return "\n".join(lines) + "\n"
+
+
+def picoseconds(seconds):
+    return shown(seconds * 1e12)
+
+
+def flop_sections(timing, corners):
+    lines = ["", "## Timing", "",
+             "The arcs and checks come from the Liberty files. Every arc is read at an input transition of "
+             f"{comparison.SLEW * 1e12:g} ps (20% to 80%) and {comparison.LOAD * 1e15:g} fF on the output, by bilinear "
+             "interpolation, with delays from 50% to 50% of VDD and transitions from 20% to 80%. The setup, hold, "
+             f"recovery and removal times are read at {comparison.SLEW * 1e12:g} ps on both the checked pin and CLK.",
+             ""]
+    header = (["arc", "output edge"] + [f"delay at {corner} (ps)" for corner in corners]
+              + [f"transition at {corner} (ps)" for corner in corners])
+    lines += table(header, [[label, edge] + [picoseconds(by_corner[corner][0]) for corner in corners]
+                            + [picoseconds(by_corner[corner][1]) for corner in corners]
+                            for label, edge, by_corner in timing.arcs])
+    lines.append("")
+    lines += table(["check", "pin and edge"] + [f"{corner} (ps)" for corner in corners],
+                   [[check, pin] + [picoseconds(by_corner[corner]) for corner in corners]
+                    for check, pin, by_corner in timing.checks])
+    lines += ["", "The least pulse widths are the Liberty's min_pulse_width_high and min_pulse_width_low.", ""]
+    lines += table(["pulse"] + [f"least width at {corner} (ps)" for corner in corners],
+                   [[label] + [picoseconds(by_corner[corner]) for corner in corners]
+                    for label, by_corner in timing.widths])
+    return lines
 
 
 # picture

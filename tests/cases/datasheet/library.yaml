@@ -13,3 +13,7 @@ hand:
     netlist: cells/hv_tap_1.cdl
     macro: macros/hv_tap_1.rb
     class: CORE WELLTAP
+  hv_dfrbp_1:
+    netlist: cells/hv_dfrbp_1.cdl
+    macro: macros/hv_dfrbp_1.rb
+    flop: {clock: CLK, data: D, clear: RESET_B, q: Q, q_n: Q_N}

@@ -55,3 +55,38 @@ max = 76
 unit = "ps"
 corners = ["typ_3p30V_25C"]
 stretch = true
+
+[[spec]]
+name = "hv_dfrbp_1_clk_to_q_typ"
+figure = "ds_hv_dfrbp_1.delay_ps"
+max = 709
+unit = "ps"
+corners = ["typ_3p30V_25C"]
+
+[[spec]]
+name = "hv_dfrbp_1_clk_to_q_slow"
+figure = "ds_hv_dfrbp_1.delay_ps"
+max = 1028
+unit = "ps"
+corners = ["slow_3p00V_125C"]
+
+[[spec]]
+name = "hv_dfrbp_1_toggle_typ"
+figure = "ds_hv_dfrbp_1.toggle_mhz"
+min = 1000
+unit = "MHz"
+corners = ["typ_3p30V_25C"]
+
+[[spec]]
+name = "hv_dfrbp_1_toggle_slow"
+figure = "ds_hv_dfrbp_1.toggle_mhz"
+min = 650
+unit = "MHz"
+corners = ["slow_3p00V_125C"]
+
+[[spec]]
+name = "hv_dfrbp_1_area"
+figure = "hv_dfrbp_1.area_um2"
+max = 68.38
+unit = "um2"
+stretch = true

@@ -10,7 +10,7 @@ name = "slow_3p00V_125C"
 lib = ["lib/slow.lib"]
 
 [library]
-cells = ["hv_inv_1", "hv_tie_1", "hv_tap_1"]
+cells = ["hv_inv_1", "hv_tie_1", "hv_tap_1", "hv_dfrbp_1"]
 layout = "gds/{cell}.gds"
 lef = ["lef/{cell}.lef"]
 
@@ -21,6 +21,10 @@ bench = "tap_hv_tap_1"
 [[bench]]
 name = "ds_hv_inv_1"
 deck = "benches/ds_hv_inv_1.sp"
+
+[[bench]]
+name = "ds_hv_dfrbp_1"
+deck = "benches/ds_hv_dfrbp_1.sp"
 
 [[bench]]
 name = "tap_hv_tap_1"
