@@ -127,6 +127,16 @@ bisection of 9 steps). `make docs` writes `doc/datasheets/CELL.md` from the last
 `doc/comparison.md`, the cells against the kit's 1.2 V cells at the same point, from the typical
 Liberty.
 
+The flip-flop's bench prints the same three figures for CLK and Q. Its delay is CLK to Q, with D
+settled 1 ns before each CLK rise, and its energy is taken per CLK cycle while Q toggles, with the
+C VDD^2 of both loads left out. Its toggle rate is the highest clock rate at which Q, with D driven from
+Q_N, changes at every CLK rise. The level of Q drives a trigger at 10% and 90% of VDD, and a rate
+passes only where the trigger flips once in about every period over six cycles, so that a missed
+capture fails it. The sheet of hv_dfrbp_1 adds, from the Liberty files, its arcs from CLK and RESET_B at
+the datasheet point, its setup, hold, recovery and removal times at 75 ps on both pins and its least
+pulse widths, and `doc/comparison.md` sets it against sg13g2_dfrbp_1 by area, CLK to Q, setup and hold.
+Until the Liberty files hold hv_dfrbp_1, `make docs` stops at it.
+
 The tap cell hv_tap_1 has no logic, so a stated bench (`benches/tap/hv_tap_1.sp`) stands in for the
 logic and arc checks. It holds the extracted tap at the full supply and reads the DC current into its
 VDD port, and it ramps the supply of a second copy from 0 V in 1 ns to take the rail capacitance from
