@@ -17,7 +17,7 @@ x_clk clk_clk d_clk q_clk qn_clk reset dd_clk 0 hv_dfrbp_1
 c_clk_q q_clk 0 {cload}
 c_clk_qn qn_clk 0 {cload}
 
-* copy t: D from Q_N, so that Q toggles on every CLK rise, and its first CLK rise 1 ns after reset
+* copy t: D from Q_N, so that Q toggles on every CLK rise, the first of which comes half a period after 1 ns
 vdd_t dd_t 0 {vdd}
 vclk_t clk_t 0 pulse(0 {vdd} {1n+per_t/2} 125p 125p {per_t/2-125p} {per_t})
 x_t clk_t qn_t q_t qn_t reset dd_t 0 hv_dfrbp_1
