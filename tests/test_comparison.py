@@ -166,6 +166,12 @@ def test_missing_pin_attribute_fails(tmp_path, old, message):
         comparison.input_capacitance(ours, "hv_inv_1")
 
 
+def test_number_with_a_unit_fails(tmp_path):
+    ours = Library(variant(tmp_path, OURS, "      capacitance : 0.0032;\n", "      capacitance : 0.0032ff;\n"))
+    with pytest.raises(ComparisonError, match="hv_inv_1, pin A: .*0.0032ff.* is not a number"):
+        comparison.input_capacitance(ours, "hv_inv_1")
+
+
 def test_missing_threshold_fails(tmp_path, kit):
     ours = Library(variant(tmp_path, OURS, "  output_threshold_pct_fall : 50;\n", ""))
     with pytest.raises(ComparisonError, match="ours.lib: no output_threshold_pct_fall"):

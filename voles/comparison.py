@@ -75,8 +75,9 @@ def kit_lef():
 
 
 def number(value, where):
+    # the parser reads 3.2ff as 3.2 with a unit, which plain() would drop, so the whole text is read
     try:
-        return float(plain(value))
+        return float(str(value).strip().strip('"'))
     except ValueError:
         raise ComparisonError(f"{where}: {value!r} is not a number") from None
 
