@@ -275,26 +275,25 @@ def extracted_with(tmp_path, name):
     return tmp_path
 
 
-def test_flop_is_left_out_with_one_line(tmp_path, capsys):
-    kept = characterize.characterised({**chosen("hv_inv_1"), "hv_dfrbp_1": hand("hv_dfrbp_1", True)})
-    assert list(kept) == ["hv_inv_1"]
-    assert capsys.readouterr().out == "hv_dfrbp_1: not characterised, the flip-flop's characterisation is not built yet\n"
-    run = characterize.deck(TYPICAL, kept, extracted_with(tmp_path, "hv_dfrbp_1"))
+def test_flop_is_kept_out_of_the_shared_deck(tmp_path):
+    shared, flops = characterize.split({**chosen("hv_inv_1"), "hv_dfrbp_1": hand("hv_dfrbp_1", True)})
+    assert list(shared) == ["hv_inv_1"] and list(flops) == ["hv_dfrbp_1"]
+    run = characterize.deck(TYPICAL, shared, extracted_with(tmp_path, "hv_dfrbp_1"))
     assert "hv_dfrbp_1" not in run.text
 
 
-def test_hand_cell_with_inputs_and_no_flop_still_fails(tmp_path, capsys):
+def test_hand_cell_with_inputs_and_no_flop_still_fails(tmp_path):
     (tmp_path / "hv_latch_1.cdl").write_text((ROOT / "cells" / "hv_dfrbp_1.cdl").read_text().replace("hv_dfrbp_1", "hv_latch_1"))
-    kept = characterize.characterised({**chosen("hv_inv_1"), "hv_latch_1": hand("hv_latch_1", False, tmp_path)})
-    assert list(kept) == ["hv_inv_1", "hv_latch_1"] and capsys.readouterr().out == ""
+    shared, flops = characterize.split({**chosen("hv_inv_1"), "hv_latch_1": hand("hv_latch_1", False, tmp_path)})
+    assert list(shared) == ["hv_inv_1", "hv_latch_1"] and flops == {}
     with pytest.raises(CharacterisationError, match="hv_latch_1: a hand cell with inputs has no characterisation bench yet"):
-        characterize.deck(TYPICAL, kept, extracted_with(tmp_path, "hv_latch_1"))
+        characterize.deck(TYPICAL, shared, extracted_with(tmp_path, "hv_latch_1"))
 
 
-def test_run_prints_the_flop_once_and_passes_it_to_no_corner(tmp_path, monkeypatch, capsys):
+def test_run_passes_the_flop_to_every_corner(tmp_path, monkeypatch, capsys):
     given = []
     monkeypatch.setattr(library, "read", lambda: {**chosen("hv_inv_1"), "hv_dfrbp_1": hand("hv_dfrbp_1", True)})
     monkeypatch.setattr(characterize, "characterise", lambda corner, cells: given.append(sorted(cells)) or ("", 49, 0.0))
     assert characterize.main(["--out", str(tmp_path)]) == 0
-    assert given == [["hv_inv_1"]] * len(spice.corners())
-    assert capsys.readouterr().out.count("hv_dfrbp_1") == 1
+    assert given == [["hv_dfrbp_1", "hv_inv_1"]] * len(spice.corners())
+    assert capsys.readouterr().out.count("the benches of hv_dfrbp_1") == len(spice.corners())

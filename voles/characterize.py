@@ -103,16 +103,11 @@ def inputs_of(cell):
     return []
 
 
-def characterised(cells):
-    """The cells that this run characterises. A flip-flop is left out, with a line that says so, until its
-    bench exists; any other hand cell with inputs still stops the run in inputs_of."""
-    kept = {}
-    for name, cell in cells.items():
-        if isinstance(cell, library.Hand) and cell.flop:
-            print(f"{name}: not characterised, the flip-flop's characterisation is not built yet")
-            continue
-        kept[name] = cell
-    return kept
+def split(cells):
+    """(cells of the shared deck, flip-flops). A flip-flop has benches of its own in voles.flop and
+    voles.constraints; any other hand cell with inputs still stops the run in inputs_of."""
+    flops = {name: cell for name, cell in cells.items() if isinstance(cell, library.Hand) and cell.flop}
+    return {name: cell for name, cell in cells.items() if name not in flops}, flops
 
 
 def slots_of(cells):
@@ -400,10 +395,19 @@ def area(cell, folder=ROOT / "lef"):
 
 def characterise(corner, cells, folder=RUNS, extracted=spice.EXTRACTED, lef_folder=ROOT / "lef"):
     """Run one corner and return (Liberty text, transient count, seconds)."""
-    run = deck(corner, cells, extracted)
+    # the flip-flop's benches import this module for its grid and errors
+    from voles import constraints, flop
+
+    shared, flops = split(cells)
+    run = deck(corner, shared, extracted)
     started = time.monotonic()
     try:
         printed = spice.run(run.text, Path(folder) / corner.name, "characterize")
+        characterised = {}
+        for name in flops:
+            data = flop.characterise(corner, Path(folder) / corner.name / name, extracted, lef_folder)
+            data.update(constraints.characterise(corner, Path(folder) / corner.name / f"{name}_constraints", extracted))
+            characterised[name] = data
     except spice.SpiceError as error:
         raise CharacterisationError(f"{corner.name}: {error}") from error
     seconds = time.monotonic() - started
@@ -412,13 +416,16 @@ def characterise(corner, cells, folder=RUNS, extracted=spice.EXTRACTED, lef_fold
     arcs_found = tables(run, figures, leakage)
     areas = {name: area(name, lef_folder) for name in cells}
     limits = {}
-    for name, cell in cells.items():
+    for name, cell in shared.items():
         if isinstance(cell, library.Generated):
             try:
                 limits[name] = max_capacitance([arc for (owner, _), arc in arcs_found.items() if owner == name], cell.output)
             except CharacterisationError as error:
                 raise CharacterisationError(f"{corner.name}: {name}: {error}") from None
-    text = liberty_view.write(corner, cells, arcs_found, leakage, areas, SLEWS, LOADS, limits)
+    try:
+        text = liberty_view.write(corner, cells, arcs_found, leakage, areas, SLEWS, LOADS, limits, flops=characterised)
+    except liberty_view.LibertyError as error:
+        raise CharacterisationError(f"{corner.name}: {error}") from None
     return text, len(points()), seconds
 
 
@@ -432,7 +439,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUTPUT)
     args = parser.parse_args(argv)
     try:
-        cells = characterised(library.read())
+        cells = library.read()
         chosen = [spice.corner(name) for name in args.corners] if args.corners else spice.corners()
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
             results = list(pool.map(lambda corner: characterise(corner, cells), chosen))
@@ -442,8 +449,10 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     for corner, (text, transients, seconds) in zip(chosen, results):
         (args.out / file_name(corner)).write_text(text)
-        print(f"{corner.name}: {transients} transients and {sum(2 ** len(inputs_of(cell)) for cell in cells.values())} "
-              f"operating points in {seconds:.0f} s, wrote {args.out / file_name(corner)}")
+        shared, flops = split(cells)
+        print(f"{corner.name}: {transients} transients and {sum(2 ** len(inputs_of(cell)) for cell in shared.values())} "
+              f"operating points, and the benches of {', '.join(flops) or 'no flip-flop'}, in {seconds:.0f} s, "
+              f"wrote {args.out / file_name(corner)}")
     return 0
 
 
