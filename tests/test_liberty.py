@@ -20,8 +20,7 @@ def test_every_pin_has_its_tables_and_power(corner):
 
 
 # strict, so that the mark has to go when the flip-flop's Liberty lands
-NOT_CHARACTERISED = pytest.mark.xfail(strict=True, reason="the flip-flop's characterisation is not built yet")
-CELLS = [pytest.param(name, marks=NOT_CHARACTERISED) if name == "hv_dfrbp_1" else name for name in sorted(library.read())]
+CELLS = sorted(library.read())
 
 
 def cells_of(corner):

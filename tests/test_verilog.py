@@ -77,7 +77,6 @@ def test_committed_constant_cells_have_no_paths(name):
     assert "specify" not in (ROOT / "verilog" / f"{name}.v").read_text()
 
 
-@pytest.mark.xfail(strict=True, reason="the flip-flop's characterisation is not built yet")
 def test_committed_flop_checks_are_the_typical_entries():
     verilog.check_flop((ROOT / "verilog" / "hv_dfrbp_1.v").read_text(), verilog.read_liberty(verilog.TYPICAL), "hv_dfrbp_1", *FLOP_PINS)
 
@@ -508,8 +507,18 @@ def test_garbled_flop_entry_fails(tmp_path, pins, message):
         library.read(flop_library(tmp_path, pins))
 
 
+def without_the_flop(tmp_path, monkeypatch):
+    """The committed typical Liberty with the flip-flop's cell group taken out."""
+    whole = liberty.parser.parse_liberty(verilog.TYPICAL.read_text())
+    whole.groups = [entry for entry in whole.groups if not (entry.group_name == "cell" and "hv_dfrbp_1" in str(entry.args[0]))]
+    typical = tmp_path / verilog.TYPICAL.name
+    typical.write_text(str(whole))
+    monkeypatch.setattr(verilog, "TYPICAL", typical)
+
+
 def test_models_need_the_liberty_of_the_flop(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
+    without_the_flop(tmp_path, monkeypatch)
     with pytest.raises(ValueError, match="voles_hv_typ_3p30V_25C.lib has no hv_dfrbp_1; make views characterises a new cell"):
         cli.models(library.read(flop_library(tmp_path)))
     assert not (tmp_path / "views").exists()
@@ -536,6 +545,7 @@ def test_models_write_the_flop_from_its_liberty(tmp_path, monkeypatch):
 
 def test_models_still_need_the_liberty_of_other_cells(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
+    without_the_flop(tmp_path, monkeypatch)
     extra = "  hv_fill_1:\n    netlist: cells/hv_tap_1.cdl\n    macro: macros/hv_tap_1.rb\n"
     with pytest.raises(ValueError, match="has no hv_dfrbp_1, hv_fill_1; make views"):
         cli.models(library.read(flop_library(tmp_path, extra=extra)))
