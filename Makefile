@@ -70,7 +70,7 @@ BLOCK := build/block
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 
-$(BLOCK)/interlock.v: block/interlock.v block/synth.tcl lib/voles_hv_typ_3p30V_25C.lib verilog/hv_dfrbp_1.v
+$(BLOCK)/interlock.v: block/interlock.v block/synth.tcl lib/voles_hv_typ_3p30V_25C.lib
 	@mkdir -p $(BLOCK)
 	TMPDIR=/tmp yosys -q -l $(BLOCK)/synth.log -c block/synth.tcl
 

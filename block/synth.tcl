@@ -5,11 +5,9 @@ set out build/block
 
 file mkdir $out
 yosys read_liberty -lib $liberty
-
-# the flip-flop has no Liberty yet, so its functional model stands as a blackbox for its ports
-yosys read_verilog -lib verilog/hv_dfrbp_1.v
 yosys read_verilog -sv block/interlock.v
 yosys synth -flatten -top interlock
+yosys dfflibmap -liberty $liberty
 
 # the library has no buffer yet, which abc's &nf mapper needs, so the older mapper is used
 yosys abc -liberty $liberty -script {+strash;dch,-f;map;topo}

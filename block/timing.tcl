@@ -26,5 +26,18 @@ foreach line [lsort $untimed] {
 }
 close $file
 
-report_checks -path_delay max -fields {slew cap input_pins} -digits 4 -group_path_count 1 >> $report
-report_checks -path_delay min -fields {slew cap input_pins} -digits 4 -group_path_count 1 >> $report
+proc section {report name} {
+    set file [open $report a]
+    puts $file "Section: $name"
+    close $file
+}
+
+set fields {slew cap input_pins}
+section $report "inputs to outputs"
+report_checks -path_delay max -from [all_inputs] -to [all_outputs] -fields $fields -digits 4 >> $report
+report_checks -path_delay min -from [all_inputs] -to [all_outputs] -fields $fields -digits 4 >> $report
+
+# paths that CLK captures: from register to register, since the requests' first stage is false-pathed
+section $report "registers"
+report_checks -path_delay max -path_group CLK -fields $fields -digits 4 -format full_clock_expanded >> $report
+report_checks -path_delay min -path_group CLK -fields $fields -digits 4 -format full_clock_expanded >> $report

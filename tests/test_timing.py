@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from voles import characterize, library, liberty_view, spice
 from voles.liberty_view import Library, grid, plain
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,50 +16,51 @@ spec = importlib.util.spec_from_file_location("block_timing", ROOT / "block/timi
 timing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(timing)
 
-
-NONE_UNTIMED = "Found 0 instances without timing.\n"
-FLOPS_UNTIMED = "Found 2 instances without timing.\n channel[0].hs_stage1 hv_dfrbp_1\n channel[0].status hv_dfrbp_1\n"
+UNTIMED_MARK = "Found 0 instances without timing.\n"
 
 
-def report_text(untimed=NONE_UNTIMED):
-    """The case report with the section of instances without timing, which block/timing.tcl writes after the
-    annotation sections since the flip-flop came into the block."""
-    text = (CASES / "interlock_typ.rpt").read_text()
-    marker = "Found 0 partially unannotated drivers.\n"
-    return text.replace(marker, marker + untimed, 1)
+def report_text():
+    return (CASES / "interlock_typ.rpt").read_text()
+
+
+def case():
+    return timing.parse(report_text())
 
 
 # parser
 
 def test_case_report_reads():
-    report = timing.parse(report_text())
+    report = case()
     worst = report.path("max")
-    assert (worst.start, worst.end) == ("EN", "LS_ON[0]")
-    assert worst.arrival == pytest.approx(0.5937)
-    assert worst.slack == pytest.approx(9.4064)
-    assert report.path("min").arrival == pytest.approx(0.1532)
-    assert [pin for _, pin, _, _ in worst.stages()][:3] == ["EN", "_36_/A", "_36_/Y"]
-    assert report.unannotated == ["VDD", "VSS", "_37_/L_LO", "_38_/L_HI"]
+    assert (worst.start, worst.end, worst.section) == ("EN", "LS_ON[2]", "inputs to outputs")
+    assert worst.arrival == pytest.approx(0.6661)
+    assert worst.slack == pytest.approx(9.3339)
+    assert report.path("min").arrival == pytest.approx(0.5012)
+    setup, hold = report.path("max", "registers"), report.path("min", "registers")
+    assert (setup.start, setup.end, setup.slack) == ("_72_", "_76_", pytest.approx(9.1651))
+    assert (hold.start, hold.end, hold.slack) == ("_63_", "_71_", pytest.approx(0.4437))
+    assert [pin for _, pin, _, _ in setup.stages()][:3] == ["CLK", "_72_/CLK", "_72_/Q"]
+    assert len(report.unannotated) == 24 and report.untimed == []
 
 
 def test_row_columns():
-    worst = timing.parse(report_text()).path("max")
-    edge, pin, cell, row = worst.stages()[2]
-    assert (edge, pin, cell) == ("^", "_36_/Y", "hv_nand2_1")
-    assert (row.cap, row.slew, row.delay, row.time) == (0.0227, 0.2405, 0.2112, 0.2113)
-    edge, pin, cell, row = worst.stages()[1]
-    assert row.cap is None and row.slew == 0.0752
+    setup = case().path("max", "registers")
+    edge, pin, cell, row = setup.stages()[2]
+    assert (edge, pin, cell) == ("^", "_72_/Q", "hv_dfrbp_1")
+    assert (row.cap, row.slew, row.delay, row.time) == (0.0180, 0.1891, 0.5159, 0.5218)
+    edge, pin, cell, row = setup.stages()[3]
+    assert row.cap is None and row.slew == 0.1891
 
 
-@pytest.mark.parametrize("cut", ["Found 4 unannotated drivers.", "Found 0 partially unannotated drivers."])
+@pytest.mark.parametrize("cut", ["unannotated drivers", "partially unannotated drivers"])
 def test_missing_annotation_section_fails(cut):
-    text = report_text()
-    if cut.startswith("Found 4"):
-        text = text.replace(cut + "\n VDD\n VSS\n _37_/L_LO\n _38_/L_HI\n", "")
-    else:
-        text = text.replace(cut + "\n", "")
+    lines = report_text().splitlines(keepends=True)
+    start = next(index for index, line in enumerate(lines) if re.fullmatch(rf"Found \d+ {cut}\.\n", line))
+    end = start + 1
+    while lines[end].startswith(" "):
+        end += 1
     with pytest.raises(timing.TimingError, match="no section"):
-        timing.parse(text)
+        timing.parse("".join(lines[:start] + lines[end:]))
 
 
 def test_missing_arrival_fails():
@@ -67,19 +69,35 @@ def test_missing_arrival_fails():
         timing.parse(text)
 
 
-def test_missing_path_fails():
+@pytest.mark.parametrize("section", timing.SECTIONS)
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_missing_path_fails(section, kind):
     text = report_text()
-    text = text[:text.index("Startpoint:")]
-    with pytest.raises(timing.TimingError, match="no path"):
+    start = text.index(f"Section: {section}\n")
+    paths = [match.start() for match in re.finditer("^Startpoint:", text, re.M) if match.start() > start][:2]
+    cut = paths[0] if kind == "max" else paths[1]
+    end = text.index("slack (", cut)
+    end = text.index("\n\n", end) + 2
+    with pytest.raises(timing.TimingError, match=f"0 paths of type {kind} among the {section}"):
+        timing.parse(text[:cut] + text[end:])
+
+
+def test_missing_section_fails():
+    text = report_text().replace("Section: registers\n", "")
+    with pytest.raises(timing.TimingError, match="2 paths of type max among the inputs to outputs"):
         timing.parse(text)
 
 
-def test_missing_min_path_fails():
-    text = report_text()
-    second = text.index("Startpoint:", text.index("Startpoint:") + 1)
-    report = timing.parse(text[:second])
-    with pytest.raises(timing.TimingError, match="0 paths of type min"):
-        report.path("min")
+def test_unknown_section_fails():
+    text = report_text().replace("Section: registers", "Section: latches")
+    with pytest.raises(timing.TimingError, match="unknown section 'latches'"):
+        timing.parse(text)
+
+
+def test_path_before_any_section_fails():
+    text = report_text().replace("Section: inputs to outputs\n", "")
+    with pytest.raises(timing.TimingError, match="a path before any section"):
+        timing.parse(text)
 
 
 def test_unparsed_line_fails():
@@ -95,7 +113,7 @@ def test_stray_line_between_paths_fails():
 
 
 def test_garbled_number_fails():
-    text = report_text().replace("0.2112", "0.2x12", 1)
+    text = report_text().replace("0.5159", "0.5x59", 1)
     with pytest.raises(timing.TimingError, match="not a number"):
         timing.parse(text)
 
@@ -112,90 +130,181 @@ def test_empty_report_fails():
         timing.parse("")
 
 
+# cells without timing
+
 def test_missing_untimed_section_fails():
     with pytest.raises(timing.TimingError, match="no section of instances without timing"):
-        timing.parse(report_text(untimed=""))
+        timing.parse(report_text().replace(UNTIMED_MARK, ""))
 
 
 @pytest.mark.parametrize("untimed", [
-    "Found 3 instances without timing.\n channel[0].hs_stage1 hv_dfrbp_1\n channel[0].status hv_dfrbp_1\n",
-    "Found 1 instances without timing.\n channel[0].status\n",
+    "Found 3 instances without timing.\n _72_ hv_dfrbp_1\n _76_ hv_dfrbp_1\n",
+    "Found 1 instances without timing.\n _76_\n",
 ])
 def test_garbled_untimed_section_fails(untimed):
     with pytest.raises(timing.TimingError, match="expected . instances and their cells"):
-        timing.parse(report_text(untimed))
-
-
-# cells without timing
-
-def test_untimed_flops_read_and_pass():
-    report = timing.parse(report_text(FLOPS_UNTIMED))
-    assert report.untimed == [("channel[0].hs_stage1", "hv_dfrbp_1"), ("channel[0].status", "hv_dfrbp_1")]
-    timing.check_untimed(report)
+        timing.parse(report_text().replace(UNTIMED_MARK, untimed))
 
 
 @pytest.mark.parametrize("untimed", [
-    "Found 2 instances without timing.\n channel[0].status hv_dfrbp_1\n _29_ hv_inv_1\n",
-    "Found 2 instances without timing.\n _29_ hv_inv_1\n channel[0].status hv_dfrbp_1\n",
+    "Found 2 instances without timing.\n _76_ hv_dfrbp_1\n _44_ hv_inv_1\n",
+    "Found 2 instances without timing.\n _44_ hv_inv_1\n _76_ hv_dfrbp_1\n",
 ])
-def test_untimed_logic_cell_fails(untimed):
-    report = timing.parse(report_text(untimed))
-    with pytest.raises(timing.TimingError, match=r"instances without timing: _29_ \(hv_inv_1\)$"):
+def test_any_untimed_instance_fails(untimed):
+    report = timing.parse(report_text().replace(UNTIMED_MARK, untimed))
+    with pytest.raises(timing.TimingError, match=r"instances without timing: .*_44_ \(hv_inv_1\)"):
+        timing.check_untimed(report)
+    with pytest.raises(timing.TimingError, match=r"_76_ \(hv_dfrbp_1\)"):
         timing.check_untimed(report)
 
 
-def test_document_says_what_is_not_timed():
-    flops = timing.parse(report_text(FLOPS_UNTIMED))
-    text = " ".join(timing.untimed_text({corner: flops for corner in timing.CORNERS}))
-    assert "hv_dfrbp_1 has no Liberty yet" in text and "its 2 instances" in text and "not timed" in text
-    none = timing.parse(report_text())
-    assert timing.untimed_text({corner: none for corner in timing.CORNERS}) == []
+def test_case_has_every_instance_timed():
+    timing.check_untimed(case())
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_corners_listing_different_untimed_instances_fail(order):
-    reports = [timing.parse(report_text(FLOPS_UNTIMED)), timing.parse(report_text())]
-    with pytest.raises(timing.TimingError, match="different instances without timing"):
-        timing.untimed_text(dict(zip(timing.CORNERS, reports[order:] + reports[:order])))
+# paths of each section
 
-
-# input-to-output paths
-
-def test_case_paths_run_from_input_to_output():
-    timing.check_paths(timing.parse(report_text()))
+def test_case_paths_run_as_their_sections_say():
+    timing.check_paths(case())
 
 
 @pytest.mark.parametrize("old, new", [
-    ("Startpoint: EN (input port clocked by virtual)", "Startpoint: channel[0].hs_stage2 (rising edge-triggered flip-flop clocked by CLK)"),
-    ("Endpoint: LS_ON[0] (output port clocked by virtual)", "Endpoint: channel[0].status (rising edge-triggered flip-flop clocked by CLK)"),
+    ("Startpoint: EN (input port clocked by virtual)", "Startpoint: _72_ (rising edge-triggered flip-flop clocked by CLK)"),
+    ("Endpoint: LS_ON[2] (output port clocked by virtual)", "Endpoint: _76_ (rising edge-triggered flip-flop clocked by CLK)"),
+    ("Startpoint: _72_ (rising edge-triggered flip-flop clocked by CLK)", "Startpoint: RESET_N (input port clocked by virtual)"),
+    ("Endpoint: _71_ (rising edge-triggered flip-flop clocked by CLK)", "Endpoint: STATUS[0] (output port clocked by virtual)"),
 ])
-def test_path_through_a_register_fails(old, new):
+def test_path_out_of_its_section_fails(old, new):
     text = report_text()
     assert old in text
     report = timing.parse(text.replace(old, new, 1))
-    with pytest.raises(timing.TimingError, match="not from an input port to an output port"):
+    with pytest.raises(timing.TimingError, match="runs from"):
         timing.check_paths(report)
 
 
 # annotation
 
-def test_unannotated_tie_output_and_supplies_pass():
-    report = timing.parse(report_text())
-    timing.check_annotation(report, "hv_tie_1 _37_ (.L_HI(REV[1]));\nhv_tie_1 _38_ (.L_LO(REV[0]));\n")
+NETLIST = """module interlock (CLK, STATUS);
+ input CLK;
+ output [3:0] STATUS;
+ output [1:0] REV;
+ hv_dfrbp_1 _58_ (.CLK(CLK),
+    .D(_1_),
+    .Q(_2_),
+    .Q_N(_14_));
+ hv_inv_1 _44_ (.A(_2_),
+    .Y(_1_));
+ hv_dfrbp_1 _59_ (.CLK(CLK),
+    .Q(STATUS[0]),
+    .Q_N(_15_));
+ hv_inv_1 _45_ (.A(_15_),
+    .Y(_16_));
+ hv_tie_1 _78_ (.L_HI(REV[1]));
+endmodule
+"""
 
 
-def test_unannotated_logic_driver_fails():
-    report = timing.parse(report_text())
-    with pytest.raises(timing.TimingError, match="_37_/L_LO"):
-        timing.check_annotation(report, "hv_tie_1 _38_ (.L_LO(REV[0]));\n")
+def annotated(names):
+    text = report_text()
+    start = text.index("Found 24 unannotated drivers.\n")
+    end = text.index("Found 0 partially")
+    return timing.parse(text[:start] + f"Found {len(names)} unannotated drivers.\n" + "".join(f" {name}\n" for name in names)
+                        + text[end:])
+
+
+def test_unloaded_outputs():
+    assert timing.unloaded(NETLIST) == {"_58_/Q_N", "_45_/Y"}
+
+
+def test_unannotated_idle_outputs_ties_and_supplies_pass():
+    timing.check_annotation(annotated(["VDD", "VSS", "_58_/Q_N", "_78_/L_LO"]), NETLIST)
+
+
+@pytest.mark.parametrize("driver", ["_59_/Q_N", "_59_/Q", "_44_/Y"])
+def test_unannotated_loaded_driver_fails(driver):
+    with pytest.raises(timing.TimingError, match=re.escape(driver)):
+        timing.check_annotation(annotated(["VDD", "_58_/Q_N", driver]), NETLIST)
+
+
+def test_case_annotation_passes_on_its_own_netlist():
+    path = BLOCK / "final.v"
+    assert path.is_file(), f"{path} is missing: run make block"
+    for corner in timing.CORNERS:
+        report = timing.parse((BLOCK / f"timing_{corner}.rpt").read_text())
+        timing.check_annotation(report, path.read_text())
 
 
 def test_partially_unannotated_driver_fails():
     text = report_text().replace("Found 0 partially unannotated drivers.",
-                                 "Found 1 partially unannotated drivers.\n _36_/Y")
-    report = timing.parse(text)
-    with pytest.raises(timing.TimingError, match="_36_/Y"):
-        timing.check_annotation(report, "hv_tie_1 _37_ (.L_HI(REV[1]));\nhv_tie_1 _38_ (.L_LO(REV[0]));\n")
+                                 "Found 1 partially unannotated drivers.\n _43_/Y")
+    with pytest.raises(timing.TimingError, match="_43_/Y"):
+        timing.check_annotation(timing.parse(text), NETLIST)
+
+
+# clock rate
+
+def test_period_is_the_capturing_edge():
+    assert timing.period(case().path("max", "registers")) == 10.0
+
+
+def test_period_without_a_capturing_edge_fails():
+    setup = case().path("max", "registers")
+    setup.rows = [row for row in setup.rows if row.description != "clock CLK (rise edge)" or row.time == 0]
+    with pytest.raises(timing.TimingError, match="capturing edge"):
+        timing.period(setup)
+
+
+@pytest.mark.parametrize("high, low", [(0.31, 0.36), (0.36, 0.31)])
+def test_rate_from_the_setup_slack(high, low):
+    # 10 ns less 9.1651 ns of slack leaves 0.8349 ns, longer than twice 0.36 ns
+    assert timing.highest_rate(case(), high, low) == pytest.approx(1000 / 0.8349)
+
+
+@pytest.mark.parametrize("high, low", [(0.45, 0.2), (0.2, 0.45)])
+def test_rate_from_the_pulse_widths(high, low):
+    assert timing.highest_rate(case(), high, low) == pytest.approx(1000 / 0.9)
+
+
+def test_rate_just_either_side_of_the_widths():
+    assert timing.highest_rate(case(), 0.4174, 0.1) == pytest.approx(1000 / 0.8349)
+    assert timing.highest_rate(case(), 0.4176, 0.1) == pytest.approx(1000 / 0.8352)
+
+
+@pytest.fixture
+def flop_liberty(tmp_path):
+    import ast
+    text = (ROOT / "tests/cases/liberty/hv_dfrbp_1_typ.txt").read_text()
+    data = ast.literal_eval("\n".join(line for line in text.splitlines() if not line.startswith("#")))
+    corner = spice.corner("typ_3p30V_25C")
+    cells = {"hv_dfrbp_1": library.read()["hv_dfrbp_1"]}
+    written = liberty_view.write(corner, cells, {}, {}, {}, characterize.SLEWS, characterize.LOADS, {},
+                                 flops={"hv_dfrbp_1": data})
+    path = tmp_path / "flop.lib"
+    path.write_text(written)
+    return path, data
+
+
+def test_widths_from_the_liberty(flop_liberty):
+    path, data = flop_liberty
+    assert timing.widths(path) == (data["widths"][("CLK", "high")], data["widths"][("CLK", "low")])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("min_pulse_width_high", "min_pulse_width_hi", "0 min_pulse_width_high"),
+    ("min_pulse_width_low : ", "min_pulse_width_low : x", "not a number"),
+])
+def test_garbled_widths_fail(flop_liberty, old, new, message):
+    path, _ = flop_liberty
+    text = path.read_text()
+    start = text.index("pin (CLK)")
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
+    with pytest.raises(timing.TimingError, match=message):
+        timing.widths(path)
+
+
+def test_widths_of_a_missing_liberty_fail(tmp_path):
+    with pytest.raises(timing.TimingError, match="no such Liberty"):
+        timing.widths(tmp_path / "none.lib")
 
 
 # hand sum along the worst path
@@ -292,7 +401,7 @@ def test_lookup_at_a_grid_point_and_between():
 
 
 def test_arrival_without_a_figure_fails():
-    text = report_text().replace("                                 0.5937   data arrival time",
+    text = report_text().replace("                                 0.6661   data arrival time",
                                  "                                          data arrival time", 1)
     with pytest.raises(timing.TimingError, match="no data arrival time figure"):
         timing.parse(text)
@@ -305,3 +414,62 @@ def test_digest_leaves_out_the_spef_date(tmp_path):
     assert timing.digest([first]) == timing.digest([second])
     second.write_text('*SPEF "ieee 1481-1999"\n*DATE "04:04:54 Sunday December 20, 2026"\n*D_NET x 2.0\n')
     assert timing.digest([first]) != timing.digest([second])
+
+
+# register paths against the Liberty
+
+def timing_group(library, pin, related, kind):
+    group = next(group for group in library.cell(timing.FLOP).get_groups("pin") if plain(group.args[0]) == pin)
+    found = [entry for entry in group.get_groups("timing")
+             if plain(entry["related_pin"]) == related and plain(entry["timing_type"]) == kind]
+    assert len(found) == 1, f"{timing.FLOP} {related} to {pin} ({kind})"
+    return found[0]
+
+
+def register_check(report, library, kind):
+    """(reported, from the Liberty) of the CLK-to-Q stage and the setup or hold time of a register path, each
+    looked up at the slews and load that the report gives."""
+    path = report.path(kind, "registers")
+    pins = {pin: (edge, row) for edge, pin, _, row in path.stages()}
+    stages = path.stages()
+    launch = next(index for index, (_, pin, cell, _) in enumerate(stages) if cell == timing.FLOP)
+    _, clock_pin, _, clock_row = stages[launch]
+    q_edge, q_pin, _, q_row = stages[launch + 1]
+    group = timing_group(library, q_pin.rsplit("/", 1)[1], "CLK", "rising_edge")
+    table = group.get_groups("cell_rise" if q_edge == "^" else "cell_fall")[0]
+    found = [(q_row.delay, lookup(table, clock_row.slew, q_row.cap))]
+
+    data_edge, data_pin, _, data_row = next(stage for stage in stages if stage[1].endswith("/D"))
+    capture = data_pin.rsplit("/", 1)[0] + "/CLK"
+    capture_row = [row for _, pin, _, row in stages if pin == capture][-1]
+    check = timing_group(library, "D", "CLK", "setup_rising" if kind == "max" else "hold_rising")
+    table = check.get_groups("rise_constraint" if data_edge == "^" else "fall_constraint")[0]
+    description = "library setup time" if kind == "max" else "library hold time"
+    reported = [row for row in path.rows if row.description == description]
+    assert len(reported) == 1
+    found.append((abs(reported[0].delay), abs(lookup(table, data_row.slew, capture_row.slew))))
+    return found
+
+
+@pytest.mark.parametrize("corner", timing.CORNERS)
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_register_paths_against_the_liberty(corner, kind):
+    path = BLOCK / f"timing_{corner}.rpt"
+    assert path.is_file(), f"{path} is missing: run make block"
+    report = timing.parse(path.read_text())
+    library = Library(ROOT / f"lib/voles_hv_{corner}.lib")
+    for reported, expected in register_check(report, library, kind):
+        assert reported == pytest.approx(expected, rel=0.02, abs=0.001)
+
+
+def test_register_check_catches_a_swapped_edge():
+    path = BLOCK / "timing_typ_3p30V_25C.rpt"
+    assert path.is_file(), f"{path} is missing: run make block"
+    report = timing.parse(path.read_text())
+    library = Library(ROOT / "lib/voles_hv_typ_3p30V_25C.lib")
+    setup = report.path("max", "registers")
+    launch = next(index for index, (_, _, cell, _) in enumerate(setup.stages()) if cell == timing.FLOP)
+    row = setup.stages()[launch + 1][3]
+    row.description = row.description.replace("v ", "^ ", 1) if row.description.startswith("v") else row.description.replace("^ ", "v ", 1)
+    reported, expected = register_check(report, library, "max")[0]
+    assert reported != pytest.approx(expected, rel=0.02, abs=0.001)
