@@ -405,7 +405,7 @@ Review of the flip-flop work
 
 The drawing and the characterisation of hv_dfrbp_1 were put to one reviewer with the plan, the work
 orders, the facts of a schematic-level probe and the landed code. F3 belongs to the block's use of the
-flip-flop, F2 and F4 to its characterisation, which come with its Liberty.
+flip-flop, F2 and F4 to its characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -427,14 +427,37 @@ flip-flop, F2 and F4 to its characterisation, which come with its Liberty.
      - tests/test_switch.py and tests/test_agreement.py: the sequence of tests/cases/sequences, with
        captures of 1 into 0 and 0 into 1, against the Verilog model under Icarus; an unclocked keeper
        fighting the master's input gives X.
+   * - F2
+     - The 10 % CLK-to-Q rule cannot be measured for removal, where Q stays cleared and makes no
+       transition, or for the RESET_B-low width, which has no clock edge, so the characteriser would stop
+       and CI fail.
+     - major
+     - A removal point passes when Q and Q_N stay within 10 % of their cleared rails with no glitch past
+       half swing. The RESET_B-low width passes when Q clears with RESET_B to Q within 10 % of its value
+       for a long pulse.
+     - tests/test_constraints.py: test_removal_point_against_a_second_transient and
+       test_reset_low_width_against_a_second_transient (each passes at its value and fails twice the
+       bisection's resolution past it), test_removal_stays_within_ten_percent_of_the_cleared_rails and
+       test_clear_within_ten_percent_of_the_long_pulse (just inside and just past each bound).
    * - F3
      - Registering every input and output of the interlock block before the flip-flop has a Liberty
        leaves OpenSTA no input-to-output path, so block/timing.md and its tests fail.
      - major
-     - EN and FAULT_N stay combinational to HS_ON and LS_ON, and block/timing.md times those paths until
-       the flip-flop's Liberty lands. OpenSTA links hv_dfrbp_1 as a black box, and block/timing.py
-       fails if any other cell goes without timing or a reported path starts or ends at a register.
+     - EN and FAULT_N stay combinational to HS_ON and LS_ON, so block/timing.md times those paths in a
+       section of their own. Since the flip-flop's Liberty landed, Yosys maps the registers to hv_dfrbp_1
+       and a second section times them from register to register. block/timing.py fails if any instance
+       goes without timing or a path leaves its section.
      - tests/test_timing.py on every ``make block`` in CI: test_enable_and_fault_are_timed_to_the_gate_commands
-       and the hand sum of the worst path at both corners, with an untimed logic cell and a path through
-       a register among the failing cases. The paths through the flip-flops are open
-       (``project:check:block_flop_timing``).
+       and the hand sum of the worst input-to-output path at both corners, test_register_paths_against_the_liberty,
+       and an untimed instance and a path out of its section among the failing cases.
+   * - F4
+     - Writing RESET_B to Q_N as a clear arc makes OpenSTA drop it without a warning, because a clear
+       arc reads only cell_fall and Q_N rises. signoff judges arcs by sense and would pass it.
+     - minor
+     - RESET_B to Q is written as clear and positive_unate, RESET_B to Q_N as preset and negative_unate,
+       as the kit's own flip-flop writes them, and the project's Liberty check refuses a rising output
+       of a clear arc.
+     - tests/test_liberty.py: test_opensta_drops_a_rising_clear_arc_without_a_word shows the loss,
+       test_broken_flop_liberty_fails refuses it, and test_opensta_reads_the_flop_and_reports_its_preset_arc
+       finds the arc in the written Liberty. tests/test_verilog.py:
+       test_rising_output_of_the_clear_must_be_a_preset_arc refuses it in the model's entries.

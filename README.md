@@ -113,11 +113,18 @@ given for every input state. The Verilog path delays are the cell_rise and cell_
 75 ps and 10 fF of the typical Liberty, as each model's first lines state. The timed run is in
 `doc/characterisation.md`.
 
-The flip-flop hv_dfrbp_1 is not characterised yet. `make lib` leaves it out with a line that says so, the
-Liberty files hold no cell for it, and its committed Verilog model is functional, without path delays or
-timing checks. Any other hand cell with inputs still stops the run. The Verilog writer takes the
-flip-flop's path delays and timing checks from the typical Liberty, as it takes every other cell's, so
-`make verilog` stops and names hv_dfrbp_1 until that Liberty holds it.
+The flip-flop hv_dfrbp_1 has benches of its own, run in the same corner's thread after the shared deck.
+`voles/flop.py` takes its arcs from CLK and RESET_B on the same 7 by 7 grid, its pin capacitances, the
+energy of every edge and its leakage in 12 states from DC operating points, whose stored bit is set by
+nodesets on the inner nets. Q and Q_N move together, so each books half of the window's energy.
+`voles/constraints.py` finds setup and hold of D and recovery and removal of RESET_B against the rising
+CLK, in 3 by 3 tables of 75 ps, 0.3 ns and 1.2 ns on both pins, by a 6-step bisection seeded from the
+neighbouring point, and the least pulse widths of CLK high, CLK low and RESET_B low at 75 ps. A setup,
+hold or recovery point passes when Q captures the right value with CLK to Q and to Q_N within 10% of
+their values for data settled 2.5 ns before the edge. A removal point passes when Q and Q_N stay within
+10% of their cleared rails, and the RESET_B-low width when Q clears with RESET_B to Q within 10% of its
+value for a long pulse. The flip-flop's Verilog model takes its path delays and timing checks from the
+typical Liberty, as each model's first lines state.
 
 The Liberty writer gives a flip-flop the cell group that the kit gives sg13g2_dfrbp_1, so that Yosys's
 dfflibmap maps a register with an active-low clear to it and OpenSTA times it. Its ff group (IQ, IQN)
@@ -168,7 +175,6 @@ passes only where the trigger flips once in about every period over six cycles, 
 capture fails it. The sheet of hv_dfrbp_1 adds, from the Liberty files, its arcs from CLK and RESET_B at
 the datasheet point, its setup, hold, recovery and removal times at 75 ps on both pins and its least
 pulse widths, and `doc/comparison.md` sets it against sg13g2_dfrbp_1 by area, CLK to Q, setup and hold.
-Until the Liberty files hold hv_dfrbp_1, `make docs` stops at it.
 
 The tap cell hv_tap_1 has no logic, so a stated bench (`benches/tap/hv_tap_1.sp`) stands in for the
 logic and arc checks. It holds the extracted tap at the full supply and reads the DC current into its
@@ -206,11 +212,9 @@ Every register is an hv_dfrbp_1 on CLK, cleared while RESET_N is low, so the blo
 
 EN and FAULT_N bypass the registers and reach HS_ON and LS_ON through logic alone, so that a fault or a
 disable acts at once. Each channel's permit, !((hs & ls) | !(EN & FAULT_N)), is one hv_aoi21_1, and
-HS_ON = hs & permit, LS_ON = ls & permit. The permit and the registers are instantiated in
-`block/interlock.v`, the permit because abc does not find that form and the registers because Yosys cannot
-map a register to a cell with no Liberty. `block/synth.tcl` reads the flip-flop's functional model,
-`verilog/hv_dfrbp_1.v`, as a blackbox. The revision gives hv_tie_1 both of its outputs through Yosys's
-hilomap. The library has no buffer yet, and abc's default mapper needs one, so `block/synth.tcl` maps with
+HS_ON = hs & permit, LS_ON = ls & permit. The permit is instantiated in `block/interlock.v`, because abc
+does not find that form, and Yosys's dfflibmap maps the registers to hv_dfrbp_1 through the typical
+Liberty. The revision gives hv_tie_1 both of its outputs through Yosys's hilomap. The library has no buffer yet, and abc's default mapper needs one, so `block/synth.tcl` maps with
 abc's older `map`.
 
 `block/flow.tcl` (OpenROAD) places the 51 cells, 20 of them hv_dfrbp_1, in rows of voles_hv_site at 30%
@@ -228,10 +232,11 @@ as a test that each NMOS diffusion touches the grown ties, and LU.a only in its 
 parasitics with the kit's nominal rules, OpenSTA times the block at both corners with 75 ps input slews
 and 10 fF output loads, and `make docs` copies the result to `block/timing.md`.
 
-Until hv_dfrbp_1 has a Liberty, OpenSTA links it as a black box and paths through the registers are not
-timed. `block/timing.md` then gives the paths from EN and FAULT_N to HS_ON and LS_ON, and
-`block/timing.py` fails if any other cell goes without timing or a reported path starts or ends at a
-register.
+CLK is a 10 ns clock that reaches the registers over its routed net, with no clock tree, so its wire
+delay is propagated. HS_IN and LS_IN are asynchronous to CLK, and the paths into the synchronisers'
+first stage are false paths. `block/timing.md` gives the paths from EN and FAULT_N to HS_ON and LS_ON,
+the worst setup and hold slack between registers and the highest clock rate at each corner, and
+`block/timing.py` fails if any instance goes without timing or a reported path leaves its section.
 
 ## Row
 
