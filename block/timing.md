@@ -2,28 +2,39 @@
 
 # Timing of the interlock block
 
-The routed interlock block (block/interlock.v, four channels) is timed by OpenSTA at each corner with that corner's Liberty of the library and the parasitics that OpenRCX extracts from the routed database. OpenRCX reads the kit's nominal rule set, IHP_rcx_patterns.rules, at both corners, the one set that the kit's own flow set-up enables. CLK is declared with a period of 10 ns, and a virtual clock of the same period gives the input-to-output paths their reference (block/interlock.sdc). Every input has a 75 ps slew and every output a 10 fF load, the datasheet's condition.
+The routed interlock block (block/interlock.v, four channels) is timed by OpenSTA at each corner with that corner's Liberty of the library and the parasitics that OpenRCX extracts from the routed database. OpenRCX reads the kit's nominal rule set, IHP_rcx_patterns.rules, at both corners, the one set that the kit's own flow set-up enables. CLK is declared with a period of 10 ns and reaches the registers over its routed net, with no clock tree, so its wire delay to each register is propagated. A virtual clock of the same period gives the input-to-output paths their reference (block/interlock.sdc). Every input has a 75 ps slew and every output a 10 fF load, the datasheet's condition.
 
-hv_dfrbp_1 has no Liberty yet, so OpenSTA links its 20 instances, the synchronisers of HS_IN and LS_IN and the STATUS register, as black boxes, and paths through the flip-flops are not timed. The timed paths run from EN and FAULT_N through each channel's permit to HS_ON and LS_ON and pass no register. The pins of a black box have no direction, so the nets that the flip-flops drive count no driver in the annotation check.
+## Inputs to outputs
+
+EN and FAULT_N reach HS_ON and LS_ON through each channel's permit and pass no register.
 
 | corner | worst input-to-output delay (ns) | path | shortest (ns) | path |
 |---|---|---|---|---|
-| typ_3p30V_25C | 0.684 | EN to HS_ON[1] | 0.488 | FAULT_N to HS_ON[3] |
-| slow_3p00V_125C | 1.017 | EN to HS_ON[1] | 0.746 | FAULT_N to HS_ON[3] |
+| typ_3p30V_25C | 0.670 | EN to HS_ON[2] | 0.492 | FAULT_N to LS_ON[0] |
+| slow_3p00V_125C | 0.996 | EN to HS_ON[2] | 0.750 | FAULT_N to LS_ON[0] |
 
 The worst path at slow_3p00V_125C, stage by stage:
 
 | pin | cell | edge | load (fF) | slew (ps) | delay (ps) |
 |---|---|---|---|---|---|
 | EN | in | fall | 5.6 | 75.0 | 0.0 |
-| _40_/A | hv_nand2_1 | fall |  | 75.2 | 0.1 |
-| _40_/Y | hv_nand2_1 | rise | 25.9 | 426.2 | 349.0 |
-| channel[1].gate/B1 | hv_aoi21_1 | rise |  | 426.2 | 2.2 |
-| channel[1].gate/Y | hv_aoi21_1 | fall | 11.5 | 236.4 | 280.3 |
-| _24_/A | hv_nand2_1 | fall |  | 236.4 | 0.3 |
-| _24_/Y | hv_nand2_1 | rise | 6.5 | 160.9 | 202.5 |
-| _25_/A | hv_inv_1 | rise |  | 160.9 | 0.4 |
-| _25_/Y | hv_inv_1 | fall | 12.0 | 166.4 | 181.1 |
-| HS_ON[1] | out | fall |  | 166.4 | 0.8 |
+| _55_/A | hv_nand2_1 | fall |  | 75.2 | 0.1 |
+| _55_/Y | hv_nand2_1 | rise | 26.2 | 430.4 | 351.7 |
+| channel[2].gate/B1 | hv_aoi21_1 | rise |  | 430.4 | 2.6 |
+| channel[2].gate/Y | hv_aoi21_1 | fall | 10.1 | 224.4 | 267.2 |
+| _37_/A | hv_nand2_1 | fall |  | 224.4 | 0.6 |
+| _37_/Y | hv_nand2_1 | rise | 6.0 | 153.7 | 193.7 |
+| _38_/A | hv_inv_1 | rise |  | 153.7 | 0.5 |
+| _38_/Y | hv_inv_1 | fall | 12.0 | 165.6 | 179.2 |
+| HS_ON[2] | out | fall |  | 165.6 | 0.8 |
 
-Run: `make block` on 2026-12-20 13:48 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest 0e112b5cc1e2 (netlist, parasitics and both Liberty files).
+## Registers
+
+The 20 hv_dfrbp_1 (the two-flop synchronisers of HS_IN and LS_IN, and the STATUS register) are timed from register to register. The requests' first stage is false-pathed, because HS_IN and LS_IN are asynchronous to CLK. The highest clock rate takes the 10 ns period less the worst setup slack, or twice the longer of the flip-flop's minimum CLK pulse widths in that corner's Liberty where that is longer, for a clock of even duty.
+
+| corner | worst setup slack (ns) | path | worst hold slack (ns) | path | CLK high, low (ns) | highest clock rate (MHz) |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | 9.155 | _76_ to _60_ | 0.442 | _62_ to _70_ | 0.219, 0.263 | 1183 |
+| slow_3p00V_125C | 8.659 | _76_ to _60_ | 0.689 | _62_ to _70_ | 0.334, 0.431 | 746 |
+
+Run: `make block` on 2026-12-20 15:47 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest b5d44b264021 (netlist, parasitics and both Liberty files).

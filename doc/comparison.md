@@ -13,3 +13,11 @@ The worst delay is the greatest cell_rise or cell_fall over every arc. The input
 | hv_aoi21_1 | sg13g2_a21oi_1 | 15.523 | 9.072 | 1.71 | 139.6 | 129.6 | 1.08 | 5.39 | 3.05 | 1.77 | 45.74 | 4.59 | 9.97 |
 | hv_tie_1 | sg13g2_tiehi and sg13g2_tielo | 11.088 | 14.515 | 0.76 | - | - | - | - | - | - | - | - | - |
 | hv_tap_1 | the kit's Liberty has no tap cell | 2.218 | - | - | - | - | - | - | - | - | - | - | - |
+
+## Flip-flops
+
+Each flip-flop is set against the kit's flip-flop of the same function, as the ff groups and output functions of both Liberty files state it. The CLK to Q delay is the greater of cell_rise and cell_fall in the rising_edge timing group of Q, at the point above. Setup and hold are the greater of rise_constraint and fall_constraint in the setup_rising and hold_rising groups of D, read at 75 ps on both D and CLK. A hold or setup time can be negative, and its ratio is given only where both figures are positive.
+
+| cell | kit's cell | area (um2) | kit's area (um2) | ratio | CLK to Q (ps) | kit's CLK to Q (ps) | ratio | setup (ps) | kit's setup (ps) | ratio | hold (ps) | kit's hold (ps) | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| hv_dfrbp_1 | sg13g2_dfrbp_1 | 75.398 | 52.618 | 1.43 | 461.5 | 240.9 | 1.92 | 156.2 | 122.2 | 1.28 | -40.6 | -38.2 | - |
