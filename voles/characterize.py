@@ -368,21 +368,11 @@ def tables(run, figures, leakage):
 def max_capacitance(arcs, output, limit=SLEWS[-1]):
     """The least load in pF at which any transition of the output's arcs reaches limit ns, read linearly
     between load points, or the greatest load where none does."""
-    least = LOADS[-1]
-    for arc in arcs:
-        if arc["output"] != output:
-            continue
-        for kind in ("rise_transition", "fall_transition"):
-            for row in range(len(SLEWS)):
-                values = [arc[kind][(row, column)] for column in range(len(LOADS))]
-                if values[0] > limit:
-                    raise CharacterisationError(f"output {output}: the transition at the least load exceeds {limit} ns")
-                for column in range(1, len(LOADS)):
-                    if values[column] > limit:
-                        share = (limit - values[column - 1]) / (values[column] - values[column - 1])
-                        least = min(least, LOADS[column - 1] + share * (LOADS[column] - LOADS[column - 1]))
-                        break
-    return least
+    transitions = [arc[kind] for arc in arcs if arc["output"] == output for kind in ("rise_transition", "fall_transition")]
+    try:
+        return liberty_view.max_capacitance(transitions, LOADS, limit)
+    except liberty_view.LibertyError as error:
+        raise CharacterisationError(f"output {output}: {error}") from None
 
 
 def area(cell, folder=ROOT / "lef"):
