@@ -123,6 +123,8 @@ def test_failed_measure_names_cell_arc_and_point():
     ("voles p00_s0_delay1 = 1.2e-10ps", "is not a number"),
     ("voles p00_s0_delay1 1.2e-10", "unparsed line"),
     ("voles leak_l0_1 = nan-", "is not a number"),
+    ("voles leak_l0_1 = nan", "is not a number"),
+    ("voles p00_s0_delay1 = inf", "is not a number"),
 ])
 def test_garbled_line_fails(line, words):
     run = characterize.deck(TYPICAL, chosen("hv_inv_1"))

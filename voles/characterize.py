@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import itertools
+import math
 import re
 import sys
 import time
@@ -276,34 +277,42 @@ def marked(value):
     raise CharacterisationError(f"unparsed point marker {value!r}")
 
 
-def parse(run, printed):
-    """{figure: value} from the session's output; a failed measure, a garbled or a missing figure stops it."""
+def figures(printed, expected, label, place):
+    """{figure: value} from one session's output. A failed measure, an ngspice error, a garbled, infinite or
+    missing figure stops it; place names a figure's cell, arc and point in the message."""
     found, point = {}, "the set-up"
     for line in printed.splitlines():
         failed = FAILED.match(line)
         if failed:
-            name = failed[1] or failed[2]
-            raise CharacterisationError(f"{run.corner.name}: {where(run, name)}: the measure failed: {line.strip()}")
+            raise CharacterisationError(f"{label}: {place(failed[1] or failed[2])}: the measure failed: {line.strip()}")
         if not line.startswith(PREFIX + " "):
             if BROKEN.search(line):
-                raise CharacterisationError(f"{run.corner.name}: ngspice failed in {point}: {line.strip()}")
+                raise CharacterisationError(f"{label}: ngspice failed in {point}: {line.strip()}")
             continue
         match = FIGURE.match(line)
         if not match:
-            raise CharacterisationError(f"{run.corner.name}: unparsed line {line!r}")
+            raise CharacterisationError(f"{label}: unparsed line {line!r}")
         name, value = match[1], match[2].strip()
         if name == "point":
             point = marked(value)
             continue
         try:
-            found[name] = float(value)
+            number = float(value)
         except ValueError:
-            raise CharacterisationError(f"{run.corner.name}: {where(run, name)}: {value!r} is not a number") from None
-    missing = [name for name in run.expected if name not in found]
+            number = math.nan
+        if not math.isfinite(number):
+            raise CharacterisationError(f"{label}: {place(name)}: {value!r} is not a number")
+        found[name] = number
+    missing = [name for name in expected if name not in found]
     if missing:
-        raise CharacterisationError(f"{run.corner.name}: {where(run, missing[0])}: no figure printed"
+        raise CharacterisationError(f"{label}: {place(missing[0])}: no figure printed"
                                     + (f" ({len(missing)} figures missing in all)" if len(missing) > 1 else ""))
     return found
+
+
+def parse(run, printed):
+    """{figure: value} from a characterisation session's output."""
+    return figures(printed, run.expected, run.corner.name, lambda name: where(run, name))
 
 
 def leakage_of(run, figures):

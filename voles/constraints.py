@@ -5,9 +5,8 @@ import math
 import time
 from pathlib import Path
 
-from voles import spice
-from voles.characterize import (BROKEN, FAILED, FIGURE, LOADS, PREFIX, SETTLED, SLEW_HIGH, SLEW_LOW, SLEWS,
-                                CharacterisationError, ports)
+from voles import characterize, spice
+from voles.characterize import LOADS, PREFIX, SETTLED, SLEW_HIGH, SLEW_LOW, SLEWS, CharacterisationError, ports
 
 CELL = "hv_dfrbp_1"
 CONSTRAINT_SLEWS = (SLEWS[1], SLEWS[3], SLEWS[5])   # ns
@@ -319,32 +318,8 @@ def where(session, name):
 
 
 def parse(session, printed, label):
-    """{figure: value}; a failed measure, an ngspice error, a garbled or a missing figure stops the run."""
-    found = {}
-    for line in printed.splitlines():
-        failed = FAILED.match(line)
-        if failed:
-            name = failed[1] or failed[2]
-            raise CharacterisationError(f"{label}: {where(session, name)}: the measure failed: {line.strip()}")
-        if not line.startswith(PREFIX + " "):
-            if BROKEN.search(line):
-                raise CharacterisationError(f"{label}: ngspice failed: {line.strip()}")
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise CharacterisationError(f"{label}: unparsed line {line!r}")
-        try:
-            value = float(match[2])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CharacterisationError(f"{label}: {where(session, match[1])}: {match[2].strip()!r} is not a number")
-        found[match[1]] = value
-    missing = [name for name in session.expected if name not in found]
-    if missing:
-        raise CharacterisationError(f"{label}: {where(session, missing[0])}: no figure printed"
-                                    + (f" ({len(missing)} figures missing in all)" if len(missing) > 1 else ""))
-    return found
+    """{figure: value} from one session's output, by the characteriser's strict reader."""
+    return characterize.figures(printed, session.expected, label, lambda name: where(session, name))
 
 
 # judges
