@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from voles.liberty_view import LibertyError, Library, plain
+
 CORNERS = ["typ_3p30V_25C", "slow_3p00V_125C"]
 SUPPLIES = {"VDD", "VSS"}
 TIE = "hv_tie_1"
@@ -297,10 +299,9 @@ def check_paths(report):
 
 def widths(liberty_path):
     """(high, low) minimum pulse widths of the flip-flop's CLK in ns, from a corner's Liberty."""
-    from voles.liberty_view import Library, LibertyError
     try:
         library = Library(liberty_path)
-        pins = {plain_name(pin.args[0]): pin for pin in library.cell(FLOP).get_groups("pin") if pin.args}
+        pins = {plain(pin.args[0]): pin for pin in library.cell(FLOP).get_groups("pin") if pin.args}
         if "CLK" not in pins:
             raise TimingError(f"{liberty_path}: {FLOP} has no pin CLK")
         found = []
@@ -312,10 +313,6 @@ def widths(liberty_path):
     except LibertyError as error:
         raise TimingError(str(error)) from None
     return tuple(found)
-
-
-def plain_name(value):
-    return str(value).strip('"')
 
 
 def period(path):
