@@ -1,5 +1,5 @@
-# voles_hv: `make` builds every view under build/, `make views` copies the generated ones over the
-# committed tree, `make signoff` judges the library and `make test` runs the tests.
+# voles_hv: `make` builds every view that needs no Liberty under build/, `make views` copies the generated
+# ones over the committed tree, `make signoff` judges the library and `make test` runs the tests.
 
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
@@ -11,9 +11,9 @@ SOURCES := cells/library.yaml template/hv_row.yaml $(wildcard voles/*.py) $(wild
 CELLS = $(shell $(PYTHON) -m voles.cli cells)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup views gds lef verilog extract lib block docs test signoff clean
+.PHONY: all setup order views gds lef verilog extract lib block docs test signoff clean
 
-all: build/views/.made gds lef verilog
+all: build/views/.made gds lef extract
 
 setup: $(VENV)/.installed
 
@@ -23,17 +23,32 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# cdl and macros of every cell, generated under build/views
+# the trail search chooses a new cell's series orders once and records them in cells/library.yaml
+order: $(VENV)/.installed
+	$(PYTHON) -m voles.cli order $(CELL)
+
+# cdl and macros of every cell, and the rules that draw them, generated under build/views
 build/views/.made: $(VENV)/.installed $(SOURCES) $(wildcard macros/hv_*.rb)
 	$(PYTHON) -m voles.cli views
+	$(PYTHON) -m voles.cli rules
 	touch $@
 
-# the GDS is drawn from the committed macro, which signoff's rebuilt check holds equal to the generated one
-build/gds/%.gds: macros/%.rb macros/voles_cell.rb template/hv_row.yaml
-	@mkdir -p build/gds
-	VOLES_GDS=$@ $(KLAYOUT) -b -r $<
+# Each GDS is drawn from its committed macro, which signoff's rebuilt check holds equal to the generated
+# one. build/views/gds.mk draws a new cell from build/views until its macro is committed, and a hand cell
+# from the macro that its entry names. It has no rule of its own, so that make never runs python to
+# read its makefiles, not even under -n.
+DRAWN_BY := macros/voles_cell.rb template/hv_row.yaml
+define draw
+@mkdir -p build/gds
+VOLES_GDS=$@ $(KLAYOUT) -b -r $(1)
+endef
 
-gds: $(VENV)/.installed
+-include build/views/gds.mk
+
+build/gds/%.gds: macros/%.rb $(DRAWN_BY)
+	$(call draw,$<)
+
+gds: $(VENV)/.installed build/views/.made
 	$(MAKE) $(GDS)
 
 lef: gds build/views/.made
@@ -46,10 +61,11 @@ build/views/.verilog: $(VENV)/.installed $(SOURCES) $(wildcard lib/*.lib)
 
 verilog: build/views/.verilog
 
-# extraction reads only the GDS and the committed CDL, so that a new cell can be characterised before
-# the Verilog, which needs its Liberty, is written
-extract: gds
-	$(SIGNOFF) extract signoff/voles.toml
+# extraction reads only the GDS and the CDL, the committed one or, for a new cell, the one under
+# build/views, so that a new cell is extracted before it has a Liberty
+extract: gds build/views/.made
+	$(PYTHON) -m voles.cli extract
+	$(SIGNOFF) extract build/views/extract.toml
 
 # both corners at once, one ngspice session each, on the netlists that signoff extract wrote
 lib: extract
@@ -97,10 +113,10 @@ docs: $(VENV)/.installed block
 	$(PYTHON) -m voles.datasheet
 	cp $(BLOCK)/timing.md block/timing.md
 
-test: all extract block
+test: all verilog block
 	$(PYTHON) -m pytest -q tests
 
-signoff: all lib block
+signoff: all lib verilog block
 	$(SIGNOFF) run signoff/voles.toml
 
 clean:

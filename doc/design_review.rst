@@ -461,3 +461,35 @@ flip-flop, F2 and F4 to its characterisation.
        test_broken_flop_liberty_fails refuses it, and test_opensta_reads_the_flop_and_reports_its_preset_arc
        finds the arc in the written Liberty. tests/test_verilog.py:
        test_rising_output_of_the_clear_must_be_a_preset_arc refuses it in the model's entries.
+
+Review of the next stage
+------------------------
+
+The plan for measured logical effort, sizing, the loop, the core cells' layout, strict library entries
+and the split of characterisation was put to one reviewer with the statement of work and the whole
+plan, after the first release. Only the findings that work has started on stand here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - V8
+     - A new entry could not be built from its entry alone. make drew the GDS from the committed macro
+       only, extracted only the cells of signoff/voles.toml against committed schematics, and wrote the
+       Verilog in every build, so a new hv_nor2_1 stopped at a missing rule and then at its missing
+       Liberty. ``python -m voles.cli order`` needed the virtual environment, and the README did not say
+       that signoff/voles.toml must name the cell.
+     - minor
+     - make draws and extracts from build/views where no committed view exists yet, writes the Verilog
+       only in ``make views``, ``make test`` and ``make signoff``, and stops on a cell that
+       signoff/voles.toml does not list. ``make order CELL=...`` records a new cell's series orders. The
+       README gives the steps under "Adding a cell".
+     - tests/test_new_cell.py runs the README's steps for hv_nor2_1 in a scratch copy of the tree, up to
+       its LEF and signoff's drc, lvs, abutment and lef items, with no Liberty. tests/test_cli.py: every
+       refusal in one run with nothing written, an unlisted cell refused, a new cell extracted against its
+       built schematic, and the macro of each GDS rule.

@@ -68,17 +68,39 @@ series pairs included, which keeps a Metal1 track free over the n strip above th
 | behaviour | `verilog/CELL.v` | `build/views/verilog/` |
 | timing and power | `lib/voles_hv_typ_3p30V_25C.lib`, `lib/voles_hv_slow_3p00V_125C.lib` | `build/views/lib/` |
 
-`make` writes only under `build/`. `make views` copies the built views over the committed ones, the
-step before a commit, and signoff's rebuilt check holds each committed view equal to its rebuilt copy
-(Liberty figures within 1%). Each view is built from the committed views before it: the LEF from the
-GDS of the committed macros, the Liberty from the netlists that `signoff extract` writes from that GDS,
-and the Verilog from the committed typical Liberty.
-The GDS is drawn from the committed macro with `klayout -b` and `RUBYLIB=macros`. A new series chain
-gets its order once from the trail search with `python -m voles.cli order CELL`, which records it in
-`cells/library.yaml`.
+`make` writes only under `build/`. It generates the CDL and macros, draws the GDS, writes the LEF and
+extracts every cell, which needs no Liberty. `make views` copies the built views over the committed
+ones, characterises both corners and writes the Verilog, the step before a commit, and signoff's
+rebuilt check holds each committed view equal to its rebuilt copy (Liberty figures within 1%). Each
+view is built from the committed views before it: the LEF from the GDS of the committed macros, the
+Liberty from the netlists that `signoff extract` writes from that GDS, and the Verilog from the
+committed typical Liberty. A view that is not committed yet is taken from `build/views/` instead, so a
+new cell is drawn, abstracted and extracted before anything of it is committed. A hand cell is drawn
+from the macro that its entry names. The GDS is drawn with `klayout -b` and `RUBYLIB=macros`.
+
+Every entry is checked before any view is written. A refused cell stops the build with one line for
+each refusal, each naming the cell, and leaves no view of any cell behind. `voles.cli install` copies
+only views of the cells in `cells/library.yaml`.
 
 The LEF gives each input pin its ANTENNAGATEAREA and each output its ANTENNADIFFAREA, measured on the
 built GDS, so that a router can find and repair antenna faults on long nets.
+
+### Adding a cell
+
+A combinational cell is added from its expression. These are the steps, which `tests/test_new_cell.py`
+runs for hv_nor2_1 in a scratch copy of the tree.
+
+1. Add the entry under `cells:` in `cells/library.yaml` (expression, inputs, output, drive, load_ff).
+2. `make order CELL=hv_nor2_1` lets the trail search choose the order of each series chain once and
+   records it as the entry's `stack`.
+3. Add the name to `cells` under `[library]` in `signoff/voles.toml`. signoff extracts and judges only
+   the cells listed there, and `make` stops on a cell that is missing from it.
+4. `make` draws, abstracts and extracts the cell from `build/views/`.
+5. `.venv/bin/python -m voles.cli install cdl macros lef` commits its schematic, macro and LEF, and
+   `signoff run signoff/voles.toml --only drc,lvs,abutment,lef` judges its layout.
+6. `make views` characterises it at both corners, installs its Liberty and writes its Verilog, after
+   which it needs a datasheet bench `benches/datasheet/ds_CELL.sp` with its `[[bench]]` entry for the
+   specification's rows.
 
 ## Characterisation
 
