@@ -52,3 +52,32 @@ def test_fault(change, words):
 def test_missing_or_empty():
     assert devices.check(ROOT / "build" / "extracted" / "no_such_cell.spice")
     assert devices.faults("", "empty") == ["empty: no subcircuit"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("sg13_hv_pmos", "nokit_pmos"), "probe:3: MP0 is nokit_pmos, not sg13_hv_nmos or sg13_hv_pmos"),
+    (("l=400.00n", "l=395.00n"), "probe:3: MP0 has l = 0.395 um, not 0.4 um"),
+    ((" l=400.00n", ""), "probe:3: MP0 has no length"),
+    (("l=400.00n", "l=long"), "probe:3: MP0: 'long' is not a length"),
+    (("MP0 Y A VDD VDD", "MP0 Y A VDD"), "probe:3: MP0 has too few nodes to be a MOSFET"),
+    (("MN0 Y A VSS VSS", "MN0 Y A VSS"), "probe:2: MN0 has too few nodes to be a MOSFET"),
+])
+def test_fault_names_its_device_and_line(change, message):
+    assert devices.faults(GOOD.replace(*change), "probe") == [message]
+
+
+def test_continuation_line():
+    text = GOOD.replace(" w=500.00n l=450.00n ng=1", "\n+ w=500.00n l=450.00n ng=1").replace("l=400.00n", "l=395.00n")
+    assert devices.faults(text, "probe") == ["probe:4: MP0 has l = 0.395 um, not 0.4 um"]
+
+
+def test_devices_without_a_subcircuit():
+    assert devices.faults(GOOD.replace(".SUBCKT probe A Y VDD VSS\n", ""), "probe") == ["probe: no subcircuit"]
+
+
+def test_check_names_the_file(tmp_path):
+    path = tmp_path / "probe.cdl"
+    path.write_text(GOOD.replace("sg13_hv_pmos", "nokit_pmos"))
+    assert devices.check(path) == [f"{path}:3: MP0 is nokit_pmos, not sg13_hv_nmos or sg13_hv_pmos"]
+    missing = tmp_path / "none.cdl"
+    assert devices.check(missing) == [f"{missing}: no such netlist"]

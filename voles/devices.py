@@ -20,12 +20,13 @@ def microns(text):
 
 
 def lines(text):
+    """(line number, text) of each statement, continuations joined to the line they continue."""
     joined = []
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
+            joined[-1][1] += " " + line[1:]
         else:
-            joined.append(line)
+            joined.append([number, line])
     return joined
 
 
@@ -34,7 +35,7 @@ def faults(text, source):
     wanted = {template.get("devices", "nmos"): template.get("devices", "n_length"),
               template.get("devices", "pmos"): template.get("devices", "p_length")}
     found, subcircuits = [], 0
-    for number, line in enumerate(lines(text), 1):
+    for number, line in lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
