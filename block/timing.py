@@ -348,7 +348,10 @@ def version(command):
         result = subprocess.run(command, capture_output=True, text=True, timeout=60, check=True)
     except (OSError, subprocess.SubprocessError) as error:
         raise TimingError(f"{command[0]} gives no version: {error}") from None
-    return result.stdout.strip().splitlines()[-1]
+    printed = result.stdout.strip().splitlines()
+    if not printed:
+        raise TimingError(f"{command[0]} gives no version")
+    return printed[-1]
 
 
 def route(path):

@@ -1,6 +1,10 @@
 import bisect
+import hashlib
 import importlib.util
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -473,3 +477,194 @@ def test_register_check_catches_a_swapped_edge():
     row.description = row.description.replace("v ", "^ ", 1) if row.description.startswith("v") else row.description.replace("^ ", "v ", 1)
     reported, expected = register_check(report, library, "max")[0]
     assert reported != pytest.approx(expected, rel=0.02, abs=0.001)
+
+
+# messages name their line, path, pin or tool
+
+def line_of(text, needle):
+    return next(number for number, line in enumerate(text.splitlines(), 1) if needle in line)
+
+
+def first_path_without_arrival(text):
+    cut = text.index("Startpoint: FAULT_N")
+    head = "".join(line for line in text[:cut].splitlines(keepends=True) if "data arrival time" not in line)
+    return head + text[cut:]
+
+
+SLACK = "                                 9.3339   slack (MET)\n"
+
+
+@pytest.mark.parametrize("alter, message", [
+    (lambda text: text.replace("0.5159", "0.5x59", 1),
+     lambda text: f"line {line_of(text, '0.5x59')}: '0.5x59' is not a number: "
+                  f"   0.0180    0.1891    0.5x59    0.5218 ^ _72_/Q (hv_dfrbp_1)"),
+    (lambda text: text.replace("data arrival time", "data arival time", 1),
+     lambda text: f"line {line_of(text, 'data arival time')}: unparsed row: "
+                  f"                                 0.6661   data arival time"),
+    (lambda text: text.replace("Found 24 unannotated", "Found 25 unannotated", 1),
+     lambda text: f"line {line_of(text, 'Found 0 partially')}: expected 25 driver names"),
+    (lambda text: text.replace(UNTIMED_MARK, "Found 2 instances without timing.\n _76_ hv_dfrbp_1\n _44_\n"),
+     lambda text: f"line {line_of(text, ' _44_')}: expected 2 instances and their cells"),
+    (lambda text: text.replace("Section: registers", "Section: latches"),
+     lambda text: f"line {line_of(text, 'latches')}: unknown section 'latches'"),
+    (lambda text: text.replace("Section: inputs to outputs\n", ""),
+     lambda text: f"line {line_of(text, 'Startpoint')}: a path before any section"),
+    (lambda text: text + "\nWarning: 3 paths were not reported\n",
+     lambda text: f"line {line_of(text, 'Warning')}: unparsed line: Warning: 3 paths were not reported"),
+    (lambda text: text.replace("Path Group: virtual", "Path Grope: virtual", 1),
+     lambda text: f"line {line_of(text, 'Grope')}: unparsed line: Path Grope: virtual"),
+    (lambda text: text[:text.index("Path Group: virtual")],
+     lambda text: f"line {len(text.splitlines()) + 1}: the report ends inside a path"),
+    (lambda text: text.replace("      Cap      Slew     Delay      Time   Description\n", "", 1),
+     lambda text: f"line {line_of(text, '-----')}: the path of EN has no table header"),
+    (first_path_without_arrival, lambda text: "path EN to LS_ON[2] (max) has no data arrival time"),
+    (lambda text: text.replace(SLACK, SLACK * 2, 1), lambda text: "path EN to LS_ON[2] (max) has 2 slack rows"),
+    (lambda text: text.replace(SLACK, SLACK.replace("9.3339", "      "), 1),
+     lambda text: "path EN to LS_ON[2] (max) has no slack figure"),
+], ids=["number", "row", "drivers", "instances", "section", "before a section", "stray line", "path line",
+        "truncated path", "table header", "arrival row", "two slack rows", "slack figure"])
+def test_parse_messages(alter, message):
+    text = alter(report_text())
+    assert text != report_text()
+    with pytest.raises(timing.TimingError) as caught:
+        timing.parse(text)
+    assert str(caught.value) == message(text)
+
+
+def test_arrival_without_a_figure_names_its_path():
+    text = report_text().replace("                                 0.6661   data arrival time",
+                                 "                                          data arrival time", 1)
+    with pytest.raises(timing.TimingError) as caught:
+        timing.parse(text)
+    assert str(caught.value) == "path EN to LS_ON[2] (max) has no data arrival time figure"
+
+
+def test_annotation_message_names_every_driver():
+    text = report_text()
+    start, end = text.index("Found 24 unannotated drivers.\n"), text.index("Found 0 instances")
+    text = (text[:start] + "Found 3 unannotated drivers.\n VDD\n _59_/Q_N\n _44_/Y\n"
+            + "Found 1 partially unannotated drivers.\n _43_/Y\n" + text[end:])
+    with pytest.raises(timing.TimingError) as caught:
+        timing.check_annotation(timing.parse(text), NETLIST)
+    assert str(caught.value) == "drivers without parasitics: _59_/Q_N, _44_/Y, _43_/Y"
+
+
+def test_untimed_message_names_every_instance():
+    untimed = "Found 2 instances without timing.\n _76_ hv_dfrbp_1\n _44_ hv_inv_1\n"
+    report = timing.parse(report_text().replace(UNTIMED_MARK, untimed))
+    with pytest.raises(timing.TimingError) as caught:
+        timing.check_untimed(report)
+    assert str(caught.value) == "instances without timing: _76_ (hv_dfrbp_1), _44_ (hv_inv_1)"
+
+
+def test_path_out_of_its_section_names_it():
+    text = report_text().replace("Startpoint: EN (input port clocked by virtual)",
+                                 "Startpoint: _72_ (rising edge-triggered flip-flop clocked by CLK)", 1)
+    with pytest.raises(timing.TimingError) as caught:
+        timing.check_paths(timing.parse(text))
+    assert str(caught.value) == ("path _72_ to LS_ON[2] (max, inputs to outputs) runs from rising edge-triggered "
+                                 "flip-flop clocked by CLK to output port clocked by virtual")
+
+
+def test_period_message_names_its_path():
+    setup = case().path("max", "registers")
+    setup.rows = [row for row in setup.rows if row.description != "clock CLK (rise edge)" or row.time == 0]
+    with pytest.raises(timing.TimingError) as caught:
+        timing.period(setup)
+    assert str(caught.value) == "path _72_ to _76_ (max) has no launching edge at 0 and capturing edge of CLK"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("pin (CLK)", "pin (CK)", "hv_dfrbp_1 has no pin CLK"),
+    ("min_pulse_width_high", "min_pulse_width_hi", "hv_dfrbp_1/CLK has 0 min_pulse_width_high, not one"),
+    ("min_pulse_width_low : ", "min_pulse_width_low : x",
+     "hv_dfrbp_1/CLK min_pulse_width_low: 'x{low}' is not a number"),
+])
+def test_width_messages_name_the_file_and_pin(flop_liberty, old, new, message):
+    path, data = flop_liberty
+    text = path.read_text()
+    start = text.index("pin (CLK)")
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
+    with pytest.raises(timing.TimingError) as caught:
+        timing.widths(path)
+    assert str(caught.value) == f"{path}: " + message.format(low=f"{data['widths'][('CLK', 'low')]:g}")
+
+
+# tool versions
+
+def tool(folder, name, body):
+    path = folder / name
+    path.write_text(f"#!/bin/sh\n{body}\n")
+    path.chmod(0o755)
+    return path
+
+
+def test_version_is_the_last_line(tmp_path):
+    assert timing.version([str(tool(tmp_path, "sta", "echo OpenSTA; echo 3.1.0")), "-version"]) == "3.1.0"
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("exit 1", ": Command"),
+    ("true", ""),
+    (None, ": [Errno 2]"),
+])
+def test_version_failure_names_the_tool(tmp_path, body, reason):
+    command = tmp_path / "sta"
+    if body is not None:
+        tool(tmp_path, "sta", body)
+    with pytest.raises(timing.TimingError) as caught:
+        timing.version([str(command), "-version"])
+    assert str(caught.value).startswith(f"{command} gives no version{reason}")
+
+
+# main as make runs it
+
+@pytest.fixture
+def block_folder(tmp_path, monkeypatch):
+    """A block folder with the case report at both corners, and an openroad and sta that give their versions."""
+    folder = tmp_path / "block"
+    folder.mkdir()
+    (folder / "final.v").write_text("module interlock ();\nendmodule\n")
+    (folder / "final.spef").write_text('*SPEF "ieee 1481-1999"\n*DESIGN "interlock"\n')
+    text = report_text()
+    start, end = text.index("Found 24 unannotated drivers.\n"), text.index("Found 0 partially")
+    for corner in timing.CORNERS:
+        (folder / f"timing_{corner}.rpt").write_text(text[:start] + "Found 2 unannotated drivers.\n VDD\n VSS\n"
+                                                     + text[end:])
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    tool(tools, "openroad", "echo 26Q2")
+    tool(tools, "sta", "echo OpenSTA; echo 3.1.0")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.chdir(ROOT)
+    return folder
+
+
+def test_main_writes_the_document(block_folder, capsys):
+    written = block_folder / "timing.md"
+    assert timing.main(["--folder", str(block_folder), "--write", str(written)]) == 0
+    text = written.read_text()
+
+    # 0.0270 pF, 0.2804 ns and 0.2390 ns in the case report
+    assert "| _55_/Y | hv_nand2_1 | rise | 27.0 | 280.4 | 239.0 |" in text.splitlines()
+
+    inputs = [block_folder / "final.v", block_folder / "final.spef"]
+    inputs += [ROOT / f"lib/voles_hv_{corner}.lib" for corner in timing.CORNERS]
+    digest = hashlib.sha256(b"".join(path.read_bytes() for path in inputs)).hexdigest()[:12]
+    assert re.search(r"^Run: `make block` on \d{4}-\d\d-\d\d \d\d:\d\d UTC, OpenROAD 26Q2 and OpenSTA 3\.1\.0, "
+                     rf"inputs digest {digest} \(netlist, parasitics and both Liberty files\)\.$", text, re.M)
+
+
+@pytest.mark.parametrize("missing", ["final.v", "timing_slow_3p00V_125C.rpt", "final.spef"])
+def test_main_fails_on_a_missing_input(block_folder, capsys, missing):
+    (block_folder / missing).unlink()
+    assert timing.main(["--folder", str(block_folder), "--write", str(block_folder / "timing.md")]) == 2
+    assert capsys.readouterr().err == f"timing: {block_folder / missing} is missing\n"
+    assert not (block_folder / "timing.md").exists()
+
+
+def test_main_exit_status_as_make_runs_it(block_folder):
+    command = [sys.executable, "block/timing.py", "--folder", str(block_folder), "--write", str(block_folder / "timing.md")]
+    assert subprocess.run(command, capture_output=True).returncode == 0
+    (block_folder / "final.v").unlink()
+    assert subprocess.run(command, capture_output=True).returncode == 2
