@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from voles.expression import (
@@ -137,3 +139,19 @@ def test_text_round_trip(source):
 def test_text_is_plain():
     assert text(parse("A1 A2 + B1'")) == "A1&A2|!B1"
     assert text(parse("(A+B)(C^D)")) == "(A|B)&(C^D)"
+
+
+@pytest.mark.parametrize("node, field, value", [
+    (Var("A"), "name", "B"),
+    (Not(Var("A")), "arg", Var("B")),
+    (And((Var("A"), Var("B"))), "args", ()),
+])
+def test_nodes_are_frozen(node, field, value):
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        setattr(node, field, value)
+
+
+def test_nodes_are_hashable():
+    nodes = [Var("A"), Var("A"), Not(Var("A")), Not(Var("A")), Or((Var("A"), Not(Var("B"))))]
+    assert len(set(nodes)) == 3
+    assert {Not(Var("A")): 1}[nnf(parse("!!!A"))] == 1

@@ -71,3 +71,28 @@ def test_inner_stage():
 def test_garbled(name):
     with pytest.raises(ValueError, match=name):
         stacks.networks(load(name))
+
+
+def test_repeated_order():
+    assert stacks.faults(load("nand2_a_top"), {"n": [["A", "B"], ["B", "A"]], "p": []}) == [
+        "nand2_a_top: recorded n chain [B, A] repeats [A, B] in another order"]
+
+
+STRAYS = "MN2 n5 A n6 VSS sg13_hv_nmos w=1u l=450n\nMP2 n7 B n8 VDD sg13_hv_pmos w=1u l=400n\n.ENDS"
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("dangling", None, "dangling: MN1 does not join Y to VSS"),
+    ("bridge", None, "bridge: MN0, MN1, MN2, MN3, MN4 between Y and VSS are not series-parallel"),
+    ("nand2_a_top", ("MN1 n1 B VSS", "MN1 n1 B n2"), "nand2_a_top: MN0, MN1 do not join Y to VSS"),
+    ("nand2_a_top", ("MN1 n1 B VSS", "MN1 n1 B A"), "nand2_a_top: MN1 joins Y to A"),
+    ("nand2_a_top", (".ENDS", STRAYS), "nand2_a_top: no path from a driven net to its rail runs through MN2, MP2"),
+])
+def test_garbled_names_its_devices(name, change, message):
+    text = (CASES / f"{name}.cdl").read_text()
+    if change:
+        assert change[0] in text
+        text = text.replace(*change, 1)
+    with pytest.raises(ValueError) as caught:
+        stacks.networks(switch.read_cdl(text, name))
+    assert str(caught.value) == message

@@ -67,6 +67,11 @@ def test_fight():
     ]
 
 
+def test_driven_fight_is_not_guessed():
+    values = switch.evaluate(load("fight_held"), {"A": 1, "B": 0})
+    assert (values["Y"], values["Z"], values["g"]) == ("X", "X", "0")
+
+
 def test_self_held_both_ways():
     values = switch.evaluate(load("cross"), {})
     assert (values["Q"], values["QB"]) == ("X", "X")
@@ -182,6 +187,12 @@ def diodes(count):
 @pytest.mark.parametrize("count, level", [(switch.MOST_HELD, "0"), (switch.MOST_HELD + 1, "X")])
 def test_unknown_loops_past_the_limit_stay_x(count, level):
     [values] = switch.evaluate_sequence(diodes(count), [{}])
+    assert {values[f"g{index}"] for index in range(count)} == {level}
+
+
+@pytest.mark.parametrize("count, level", [(switch.MOST_HELD, "0"), (switch.MOST_HELD + 1, "X")])
+def test_held_nets_past_the_limit_stay_x(count, level):
+    values = switch.evaluate(diodes(count), {})
     assert {values[f"g{index}"] for index in range(count)} == {level}
 
 
