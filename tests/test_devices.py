@@ -71,6 +71,12 @@ def test_continuation_line():
     assert devices.faults(text, "probe") == ["probe:4: MP0 has l = 0.395 um, not 0.4 um"]
 
 
+def test_continuation_after_a_comment():
+    text = GOOD.replace(" w=500.00n l=450.00n ng=1", "\n* drive 1\n\n+ w=500.00n l=450.00n ng=1")
+    assert devices.faults(text, "probe") == []
+    assert devices.faults(text.replace("l=450.00n", "l=500.00n"), "probe") == ["probe:2: MN0 has l = 0.5 um, not 0.45 um"]
+
+
 def test_devices_without_a_subcircuit():
     assert devices.faults(GOOD.replace(".SUBCKT probe A Y VDD VSS\n", ""), "probe") == ["probe: no subcircuit"]
 

@@ -20,13 +20,16 @@ def microns(text):
 
 
 def lines(text):
-    """(line number, text) of each statement, continuations joined to the line they continue."""
-    joined = []
+    """(line number, text) of each statement, continuations joined to the line they continue. A comment
+    or blank line between a statement and its continuation is passed over, as SPICE reads it."""
+    joined, statement = [], None
     for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and joined:
-            joined[-1][1] += " " + line[1:]
-        else:
-            joined.append([number, line])
+        if line.startswith("+") and statement is not None:
+            statement[1] += " " + line[1:]
+            continue
+        joined.append([number, line])
+        if line.strip() and not line.lstrip().startswith("*"):
+            statement = joined[-1]
     return joined
 
 
