@@ -250,7 +250,17 @@ own GDS, which signoff's routed check judges with the kit's DRC deck and LVS.
 `block/latchup.py` measures the worst distance from any P+ Activ in NWell to a contacted NWell tie of the
 same well, and from any N+ Activ to a contacted substrate tie, against the 20 um of rules LU.a and
 LU.b (SG13G2 Layout Rules, section 7.2.2), in a straight line. The kit runs LU.b in its main deck only
-as a test that each NMOS diffusion touches the grown ties, and LU.a only in its maximal deck. OpenRCX extracts the
+as a test that each NMOS diffusion touches the grown ties, and LU.a only in its maximal deck. The
+diffusion is cut into convex pieces, and each piece is searched only against the ties that a grid
+finds around it, so time and memory grow linearly with the block. The reported distance is never below
+the true one and at most 0.00001 um above it, and a search that does not settle within its count of
+splits fails the check. On the generated block of `tests/test_latchup.py` (20,049 instances in 41 rows,
+820 by 189 um) one run took 5.8 s and 160 MB of resident memory, as measured by
+
+    .venv/bin/python -m pytest -q tests/test_latchup.py -k generated_block --basetemp=build/latchup
+    /usr/bin/time -v .venv/bin/python block/latchup.py build/latchup/test_generated_block0/block.gds
+
+OpenRCX extracts the
 parasitics with the kit's nominal rules, OpenSTA times the block at both corners with 75 ps input slews
 and 10 fF output loads, and `make docs` copies the result to `block/timing.md`.
 
