@@ -3,10 +3,160 @@
 require "yaml"
 
 module Voles
-  TEMPLATE = YAML.load_file(File.expand_path("../template/hv_row.yaml", __dir__))
+  ROOT = File.expand_path("..", __dir__)
+  PATH = File.join(ROOT, "template", "hv_row.yaml")
+  TOLERANCE = 1e-6
+
+  # every key that voles/ and macros/ read, checked as voles/template.py checks them
+  KEYS = {
+    "site" => { "name" => "text", "width" => "positive", "height" => "positive" },
+    "rails" => { "layer" => "layer", "width" => "positive" },
+    "pins" => { "layer" => "layer" },
+    "strips" => { "n_bottom" => "number", "n_top" => "number", "p_bottom" => "number", "p_top" => "number" },
+    "well" => { "edge" => "number", "nwell_beyond" => "number", "tgo_beyond" => "number" },
+    "devices" => { "nmos" => "text", "pmos" => "text", "n_length" => "positive", "p_length" => "positive",
+                   "unit_n" => "positive", "gamma" => "positive", "min_finger" => "positive" },
+    "poly" => { "end_cap" => "number", "space" => "number", "gate_space" => "number", "to_activ" => "number" },
+    "activ" => { "space" => "number", "extension" => "number" },
+    "contact" => { "size" => "positive", "space" => "number", "activ_enclosure" => "number", "poly_enclosure" => "number",
+                   "to_gate" => "number", "metal_end" => "number" },
+    "metal1" => { "width" => "positive", "space" => "number" },
+    "via1" => { "size" => "positive", "enclosure" => "number", "end" => "number" },
+    "tracks" => { "metal1" => { "pitch" => "positive", "offset" => "number" },
+                  "metal2" => { "pitch" => "positive", "offset" => "number" } },
+    "layout" => { "pad_y" => "number", "pad_width" => "positive", "trunk_width" => "positive", "n_trunk" => "number",
+                  "p_trunk" => "number" },
+    "margins" => { "n_activ" => "number", "n_activ_short" => "number", "n_activ_short_until" => "number",
+                   "p_activ" => "number", "p_activ_short" => "number", "p_activ_short_from" => "number",
+                   "metal1" => "number" },
+    "tap" => { "tie_width" => "positive", "tie_height" => "positive", "substrate_tie_top" => "number",
+               "psd_opening" => "pair", "nwell_tie_bottom" => "number" },
+  }.freeze
+  LAYERS = %w[Activ GatPoly Cont Metal1 pSD DigiBnd NWell ThickGateOx prBoundary].freeze
+
+  # a bad template stops klayout with one line a fault, in place of a ruby backtrace
+  def self.stop(lines)
+    abort(lines.map { |line| "voles: #{PATH.delete_prefix("#{ROOT}/")}: #{line}" }.join("\n"))
+  end
+
+  def self.shown(value)
+    case value
+    when nil then "null"
+    when Array then "[#{value.map { |item| shown(item) }.join(", ")}]"
+    when Hash then "{#{value.map { |key, item| "#{key}: #{shown(item)}" }.join(", ")}}"
+    when Float then value.nan? ? ".nan" : value.infinite? ? "#{"-" if value.negative?}.inf" : value.to_s
+    else value.to_s
+    end
+  end
+
+  def self.number?(value)
+    value.is_a?(Numeric) && value.finite?
+  end
+
+  def self.whole_multiple?(value, step)
+    count = (value / step).round
+    count >= 1 && (value - count * step).abs <= TOLERANCE
+  end
+
+  def self.at(data, *keys)
+    keys.reduce(data) { |node, key| node.is_a?(Hash) ? node[key] : nil }
+  end
+
+  # keys that YAML would keep only the last of
+  def self.repeated(node, where, found)
+    case node
+    when Psych::Nodes::Mapping
+      seen = {}
+      node.children.each_slice(2) do |key, value|
+        name = key.respond_to?(:value) ? key.value : key.to_s
+        path = where + [name]
+        found << "#{path.join(".")}: given twice, at lines #{seen[name] + 1} and #{key.start_line + 1}" if seen.key?(name)
+        seen[name] ||= key.start_line
+        repeated(value, path, found)
+      end
+    when Psych::Nodes::Node
+      node.children.to_a.each { |child| repeated(child, where, found) }
+    end
+    found
+  end
+
+  def self.layer_faults(name, layers)
+    return ["#{shown(name)} is not a layer name"] unless name.is_a?(String)
+    return [] unless layers.is_a?(Hash)
+    wanted = layers.key?(name) ? ["#{name}_pin", "#{name}_text"] : [name]
+    wanted.reject { |layer| layers.key?(layer) }.map { |layer| "#{layer} is not in layers" }
+  end
+
+  def self.walk(node, schema, where, layers, found)
+    schema.each do |key, kind|
+      name = where.empty? ? key : "#{where}.#{key}"
+      unless node.is_a?(Hash) && node.key?(key)
+        found << "#{name}: missing"
+        next
+      end
+      value = node[key]
+      if kind.is_a?(Hash)
+        walk(value, kind, name, layers, found)
+      elsif kind == "text" && !(value.is_a?(String) && !value.strip.empty?)
+        found << "#{name}: #{shown(value)} is not a name"
+      elsif %w[number positive].include?(kind) && !number?(value)
+        found << "#{name}: #{shown(value)} is not a number"
+      elsif kind == "positive" && value <= 0
+        found << "#{name}: #{shown(value)} is not a positive number"
+      elsif kind == "pair" && !(value.is_a?(Array) && value.size == 2 && value.all? { |part| number?(part) })
+        found << "#{name}: #{shown(value)} is not a pair of numbers"
+      elsif kind == "layer"
+        found.concat(layer_faults(value, layers).map { |line| "#{name}: #{line}" })
+      end
+    end
+  end
+
+  def self.faults(data)
+    return ["the template is #{shown(data)}, not a mapping of keys"] unless data.is_a?(Hash)
+    found = []
+    layers = data["layers"]
+    walk(data, KEYS, "", layers, found)
+    if !layers.is_a?(Hash)
+      found << (layers.nil? ? "layers: missing" : "layers: #{shown(layers)} is not a table of layers")
+    else
+      layers.each do |layer, pair|
+        next if pair.is_a?(Array) && pair.size == 2 && pair.all? { |part| part.is_a?(Integer) && part >= 0 }
+        found << "layers.#{layer}: #{shown(pair)} is not a layer number and datatype"
+      end
+      LAYERS.each { |layer| found << "layers.#{layer}: missing" unless layers.key?(layer) }
+    end
+    height, metal1 = at(data, "site", "height"), at(data, "tracks", "metal1", "pitch")
+    if number?(height) && number?(metal1) && height > 0 && metal1 > 0 && !whole_multiple?(height, metal1)
+      found << "site.height: #{shown(height)} is not a whole number of Metal1 tracks of #{shown(metal1)}"
+    end
+    width, metal2 = at(data, "site", "width"), at(data, "tracks", "metal2", "pitch")
+    if number?(width) && number?(metal2) && width > 0 && metal2 > 0 && (width - metal2).abs > TOLERANCE
+      found << "site.width: #{shown(width)} is not the Metal2 pitch #{shown(metal2)}"
+    end
+    found
+  end
+
+  def self.load_template
+    tree = YAML.parse_file(PATH)
+    twice = repeated(tree, [], [])
+    stop(twice) unless twice.empty?
+    data = tree.to_ruby
+    found = faults(data)
+    stop(found) unless found.empty?
+    data
+  rescue Psych::SyntaxError => error
+    stop(["line #{error.line}: #{error.problem}"])
+  rescue SystemCallError => error
+    stop([error.message.sub(/ @ .*/, "").sub(" - #{PATH}", "")])
+  end
+
+  TEMPLATE = load_template
 
   def self.t(*keys)
-    keys.map(&:to_s).reduce(TEMPLATE) { |node, key| node.fetch(key) }
+    keys.map(&:to_s).each_with_index.reduce(TEMPLATE) do |node, (key, depth)|
+      stop(["#{keys.first(depth + 1).join(".")}: missing"]) unless node.is_a?(Hash) && node.key?(key)
+      node[key]
+    end
   end
 
   def self.nm(value)
@@ -54,8 +204,8 @@ module Voles
       box("DigiBnd", 0, 0, @width, @height)
       box("ThickGateOx", -tgo, -tgo, @width + tgo, @height + tgo)
       box("NWell", -nwell, edge, @width + nwell, @height + nwell)
-      pin("VSS", 0, -rail, @width, rail)
-      pin("VDD", 0, @height - rail, @width, @height + rail)
+      pin("VSS", 0, -rail, @width, rail, layer: Voles.t(:rails, :layer))
+      pin("VDD", 0, @height - rail, @width, @height + rail, layer: Voles.t(:rails, :layer))
     end
 
     def psd(y1, y2)
@@ -66,10 +216,11 @@ module Voles
       box("Metal1", x1, y1, x2, y2)
     end
 
-    def pin(net, x1, y1, x2, y2)
-      box("Metal1", x1, y1, x2, y2)
-      box("Metal1_pin", x1, y1, x2, y2)
-      text("Metal1_text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+    # a labelled shape; the pin and text purposes are those of the layer, so the template's layers name them
+    def pin(net, x1, y1, x2, y2, layer: Voles.t(:pins, :layer))
+      box(layer, x1, y1, x2, y2)
+      box("#{layer}_pin", x1, y1, x2, y2)
+      text("#{layer}_text", net, (x1 + x2) / 2, (y1 + y2) / 2)
     end
 
     # a column of contacts centred on x between y1 and y2 (contact edges), with its Metal1 cover;
