@@ -1,3 +1,7 @@
+import itertools
+
+import pytest
+
 from voles import euler, expression, library, network
 from voles.euler import Column
 
@@ -51,3 +55,87 @@ def test_series_order_is_chosen_once_and_kept():
     kept, again = euler.choose(built, {"n": [["A", "B"]], "p": []})
     assert kept == {"n": [["A", "B"]], "p": []}
     assert [gap[0] for gap in again.n] == ["Y", "n1", "VSS"]
+
+
+# the search against trying every order
+
+def every_order(columns):
+    best = None
+    for order in itertools.permutations(sorted(columns, key=lambda column: column.key)):
+        breaks_n, gaps_n = euler.strip([column.n for column in order])
+        breaks_p, gaps_p = euler.strip([column.p for column in order])
+        key = (breaks_n + breaks_p, tuple(column.gate for column in order), tuple(gaps_n), tuple(gaps_p))
+        if best is None or key < best[0]:
+            best = (key, [column.key for column in order], gaps_n, gaps_p)
+    return list(best[1:])
+
+
+def network_of(text, inputs):
+    return network.synthesise(expression.load(text, inputs), inputs, "Y")
+
+
+SMALL = [("!(A&B)", "A B"), ("!((A1&A2)|B1)", "A1 A2 B1"), ("!((A1|A2)&B1)", "A1 A2 B1"), ("A&B", "A B"), ("A^B", "A B"),
+         ("(A&!B)|C", "A B C"), ("!((A&B)|(C&D))", "A B C D"), ("!((A&(B|C))|D)", "A B C D"), ("(A&B)|(!A&C)", "A B C"),
+         ("!((A1&A2)|(B1&B2)|C1)", "A1 A2 B1 B2 C1")]
+
+
+@pytest.mark.parametrize("text, inputs", SMALL)
+def test_search_finds_what_every_order_finds(text, inputs):
+    built = network_of(text, inputs.split())
+    for orders in itertools.islice(network.all_orders(built), 4):
+        columns = euler.columns_of(network.with_orders(built, orders))
+        trail = euler.search(columns)
+        assert trail.complete
+        assert [[column.key for column in trail.columns], trail.n, trail.p] == every_order(columns)
+
+
+# the bound
+
+SIX = [("!(A&B&C&D&E&F)", "A B C D E F"), ("!(A|B|C|D|E|F)", "A B C D E F"), ("!((A1&A2&A3)|(B1&B2&B3))", "A1 A2 A3 B1 B2 B3"),
+       ("!((A1&A2)|(B1&B2)|(C1&C2))", "A1 A2 B1 B2 C1 C2"), ("!((A1|A2)&(B1|B2)&(C1|C2))", "A1 A2 B1 B2 C1 C2")]
+
+
+@pytest.mark.parametrize("text, inputs", SIX)
+def test_six_input_cells_are_ordered_well_within_the_bound(text, inputs):
+    orders, trail = euler.choose(network_of(text, inputs.split()), limit=euler.LIMIT // 10)
+    assert trail.complete and len(trail.columns) == 6
+
+
+def spent(columns, limit=euler.LIMIT):
+    budget = euler.Budget(limit)
+    trail = euler.search(columns, budget)
+    return trail, limit - budget.left
+
+
+def test_the_bound_is_a_count_of_candidates():
+    built = network_of("!((A1&A2)|(B1&B2)|C1)", ["A1", "A2", "B1", "B2", "C1"])
+    columns = euler.columns_of(network.with_orders(built, next(network.all_orders(built))))
+    whole, count = spent(columns)
+    assert whole.complete and count > 10
+    inside, _ = spent(columns, count)
+    past, _ = spent(columns, count - 1)
+    assert inside.complete and inside == whole
+    assert not past.complete
+
+
+def test_a_search_stopped_by_the_bound_is_legal_and_repeatable():
+    built = network_of("!((A&!B)|(C&!D)|(E&!F))", list("ABCDEF"))
+    first_orders, first = euler.choose(built, limit=300)
+    again_orders, again = euler.choose(built, limit=300)
+    assert not first.complete and first_orders == again_orders and first == again
+    columns = euler.columns_of(network.with_orders(built, first_orders))
+    assert sorted(column.key for column in first.columns) == sorted(column.key for column in columns)
+    assert first.cost == euler.strip([c.n for c in first.columns])[0] + euler.strip([c.p for c in first.columns])[0]
+
+
+def test_a_search_stopped_by_the_bound_does_not_depend_on_device_order():
+    built = network_of("!((A&!B)|(C&!D)|(E&!F))", list("ABCDEF"))
+    columns = euler.columns_of(network.with_orders(built, next(network.all_orders(built))))
+    forward, _ = spent(columns, 200)
+    backward, _ = spent(columns[::-1], 200)
+    assert not forward.complete and forward == backward
+
+
+@pytest.mark.parametrize("name", [name for name, cell in library.read().items() if isinstance(cell, library.Generated)])
+def test_committed_cells_are_searched_to_the_end(name):
+    assert trail_of(name).complete
