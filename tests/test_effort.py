@@ -45,3 +45,30 @@ def test_too_wide_for_the_strip():
     built = network.Network("one-stage", [stage], ["A", "B", "C"], "Y")
     with pytest.raises(effort.SizingError, match="folding"):
         effort.size(built)
+
+
+def one_stage(text, inputs, drive):
+    stage = network.synthesise(expression.load(text, inputs), inputs, "Y", drive).stages[-1]
+    return network.Network("one-stage", [stage], inputs, "Y")
+
+
+@pytest.mark.parametrize("text, drive, widest", [
+    ("!(A&B)", 1.0, ("n", 1.0)),
+    ("!(A|B)", 1.0, ("p", 2.12)),
+    ("!(A|B)", 1.014, ("p", 2.15)),
+    ("!A", 0.6, ("n", 0.3)),
+])
+def test_widths_inside_the_strip_and_the_floor(text, drive, widest):
+    sizes = effort.size(one_stage(text, ["A", "B"] if "B" in text else ["A"], drive))
+    side, width = widest
+    assert width in [value for (found, _), value in sizes.items() if found == side]
+
+
+@pytest.mark.parametrize("text, drive, message", [
+    ("!(A&B)", 1.01, "an NMOS of 1.01 um does not fit the 1 um n strip"),
+    ("!(A|B)", 1.0165, "a PMOS of 2.155 um does not fit the 2.15 um p strip"),
+    ("!A", 0.59, "an NMOS of 0.295 um is narrower than the 0.3 um that a contact needs"),
+])
+def test_widths_past_the_strip_and_the_floor(text, drive, message):
+    with pytest.raises(effort.SizingError, match=message):
+        effort.size(one_stage(text, ["A", "B"] if "B" in text else ["A"], drive))

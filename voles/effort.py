@@ -56,10 +56,14 @@ def size(network, gamma=None):
             found["n", key] = width
         for key, width in widths(stage.pullup, unit_p, stage.drive).items():
             found["p", key] = width
+    least = template.get("devices", "min_finger")
     for (side, key), width in found.items():
         strip = strip_n if side == "n" else strip_p
+        device = {"n": "an NMOS", "p": "a PMOS"}[side]
         if width > strip + 1e-9:
-            raise SizingError(f"a {side} device of {width:g} um does not fit the {strip:g} um strip, and folding into fingers is not built yet")
+            raise SizingError(f"{device} of {width:g} um does not fit the {strip:g} um {side} strip, and folding into fingers is not built yet")
+        if width < least - 1e-9:
+            raise SizingError(f"{device} of {width:g} um is narrower than the {least:g} um that a contact needs")
     return found
 
 
