@@ -242,3 +242,19 @@ def test_chain_without_recorded_order_stops_the_build(tmp_path):
     path.write_text("cells:\n  hv_x_1:\n    expression: \"!(A&B)\"\n    inputs: [A, B]\n    load_ff: 10\n")
     with pytest.raises(library.LibraryError, match="no recorded stack order"):
         library.ordered_network(library.read(path)["hv_x_1"])
+
+
+@pytest.mark.parametrize("text, inputs, line", [
+    ("!(B_n&!B)", "[B, B_n]", "hv_bad_1: internal net B_n has the name of a port"),
+    ("!(B_N&!b)", "[b, B_N]", "hv_bad_1: inputs: inner net b_n differs from a port only in case"),
+    ("!(A&!B)", "[A, B]", None),
+])
+def test_inner_nets_that_a_port_would_join_are_refused(tmp_path, text, inputs, line):
+    cell = library.read(write(tmp_path, entry(expression=f'"{text}"', inputs=inputs)))["hv_bad_1"]
+    if line is None:
+        orders, trail = library.chosen_order(cell)
+        assert trail.complete
+        return
+    with pytest.raises(library.LibraryError) as raised:
+        library.chosen_order(cell)
+    assert str(raised.value) == line

@@ -52,7 +52,8 @@ def draw(tmp_path, text, cell="hv_inv_1", macro=None):
         shutil.copyfile(ROOT / "macros" / f"{cell}.rb", source)
     else:
         source.write_text(macro)
-    scratch(tmp_path, text)
+    if text is not None:
+        scratch(tmp_path, text)
     gds = tmp_path / f"{cell}.gds"
     done = subprocess.run(["klayout", "-b", "-r", str(source)], env={"PATH": shutil.os.environ["PATH"], "RUBYLIB": str(folder),
                           "VOLES_GDS": str(gds), "HOME": str(tmp_path)}, capture_output=True, text=True, timeout=120)
@@ -190,6 +191,15 @@ def test_garbled_template_fails(tmp_path, text, expected):
 def test_missing_template_fails(tmp_path):
     with pytest.raises(template.TemplateError, match="No such file or directory"):
         template.load(tmp_path / "none.yaml")
+
+
+def test_garbled_or_missing_template_stops_ruby_with_one_line(tmp_path):
+    done, gds = draw(tmp_path / "garbled", "site: [0.48\n")
+    assert done.returncode != 0 and not gds.exists()
+    assert re.fullmatch(r"voles: template/hv_row.yaml: line \d+: [^\n]+\n", done.stderr), done.stderr
+    done, gds = draw(tmp_path / "missing", None)
+    assert done.returncode != 0 and not gds.exists()
+    assert done.stderr == "voles: template/hv_row.yaml: No such file or directory\n"
 
 
 def test_missing_key_read_by_get_names_it(monkeypatch, tmp_path):

@@ -245,15 +245,28 @@ def read(path=PATH):
     return cells
 
 
+def synthesised(cell):
+    built = network.synthesise(cell.function, cell.inputs, cell.output, cell.drive)
+    ports = {name.upper() for name in cell.inputs + [cell.output]}
+    inner = {net for column in euler.columns_of(built) for net in column.n + column.p} - set(cell.inputs) - {cell.output}
+    clash = sorted(net for net in inner if net.upper() in ports)
+    if clash:
+        raise LibraryError(f"{cell.name}: inputs: inner net {', '.join(clash)} differs from a port only in case")
+    return built
+
+
+def chosen_order(cell):
+    """(series orders, trail) that the trail search chooses for a cell, for `order` to record."""
+    try:
+        return euler.choose(synthesised(cell))
+    except (network.NetworkError, euler.TrailError) as error:
+        raise LibraryError(f"{cell.name}: {error}") from None
+
+
 def ordered_network(cell):
     """(network with its recorded stack order, trail). A chain with no recorded order stops the build."""
     try:
-        built = network.synthesise(cell.function, cell.inputs, cell.output, cell.drive)
-        ports = {name.upper() for name in cell.inputs + [cell.output]}
-        inner = {net for column in euler.columns_of(built) for net in column.n + column.p} - set(cell.inputs) - {cell.output}
-        clash = sorted(net for net in inner if net.upper() in ports)
-        if clash:
-            raise LibraryError(f"{cell.name}: inputs: inner net {', '.join(clash)} differs from a port only in case")
+        built = synthesised(cell)
         wanted = network.orders_of(built)
         if any(wanted.values()) and not any(cell.stack.get(side) for side in ("n", "p")):
             raise LibraryError(f"{cell.name} has no recorded stack order; run python -m voles.cli order {cell.name}")
