@@ -127,3 +127,25 @@ def test_rules_draw_each_cell_from_its_own_macro(tmp_path, views):
     assert f"build/gds/hv_new_1.gds: build/views/.made $(DRAWN_BY)\n\t$(call draw,{views}/macros/hv_new_1.rb)\n" in text
     assert ("build/gds/hv_tie_1.gds: macros/hv_tap_1.rb cells/library.yaml $(DRAWN_BY)\n"
             "\t$(call draw,macros/hv_tap_1.rb)\n") in text
+
+
+def test_order_checks_every_name_before_recording_any(tmp_path, monkeypatch):
+    recorded = []
+    monkeypatch.setattr(cli.library, "record_stack", lambda name, orders: recorded.append(name))
+    cells = cells_of(tmp_path, UNORDERED, hand=HAND.format(macro="macros/hv_tie_1.rb"))
+    with pytest.raises(library.LibraryError) as raised:
+        cli.order(cells, ["hv_loose_1", "hv_tie_1", "hv_nope_1"])
+    assert str(raised.value).splitlines() == ["hv_tie_1: not a generated cell of cells/library.yaml",
+                                              "hv_nope_1: not a generated cell of cells/library.yaml"]
+    assert recorded == []
+    cli.order(cells, ["hv_loose_1"])
+    assert recorded == ["hv_loose_1"]
+
+
+def test_a_bad_template_stops_before_any_view(tmp_path, views, monkeypatch, capsys):
+    bad = tmp_path / "hv_row.yaml"
+    bad.write_text((ROOT / "template" / "hv_row.yaml").read_text().replace("  unit_n: 0.50 ", "  unit_n: abc "))
+    monkeypatch.setattr(cli.template, "PATH", bad)
+    assert cli.main(["views"]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"voles: {bad}: devices.unit_n: abc is not a number"]
+    assert not views.exists()

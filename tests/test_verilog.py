@@ -552,10 +552,8 @@ def test_models_still_need_the_liberty_of_other_cells(tmp_path, monkeypatch):
     assert not (tmp_path / "views").exists()
 
 
-def test_views_with_a_missing_hand_macro_say_so(tmp_path, monkeypatch, capsys):
+def test_views_with_a_missing_hand_macro_say_so(tmp_path):
     extra = "  hv_fill_1:\n    netlist: cells/hv_tap_1.cdl\n    macro: macros/hv_fill_1.rb\n"
-    cells = library.read(flop_library(tmp_path, extra=extra))
-    monkeypatch.setattr(cli, "VIEWS", tmp_path / "views")
-    monkeypatch.setattr(cli.library, "read", lambda: cells)
-    assert cli.main(["views"]) == 1
-    assert "hv_fill_1.rb" in capsys.readouterr().err
+    with pytest.raises(library.LibraryError) as raised:
+        library.read(flop_library(tmp_path, extra=extra))
+    assert str(raised.value) == "hv_fill_1: macro: macros/hv_fill_1.rb does not exist"

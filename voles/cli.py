@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from voles import euler, layout, lef, library, netlist, network, template
+from voles import euler, layout, lef, library, netlist, template
 from voles.template import ROOT
 
 VIEWS = ROOT / "build" / "views"
@@ -155,15 +155,16 @@ def install(cells, chosen):
 
 
 def order(cells, names):
-    """Let the trail search choose the series orders of each named cell once, and record them."""
-    for name in names:
-        cell = cells.get(name)
-        if not isinstance(cell, library.Generated):
-            raise SystemExit(f"{name} is not a generated cell of cells/library.yaml")
-        built = network.synthesise(cell.function, cell.inputs, cell.output, cell.drive)
-        orders, trail = euler.choose(built)
+    """Let the trail search choose the series orders of each named cell once, and record them. Every name
+    is checked and ordered before any is recorded."""
+    wrong = [name for name in names if not isinstance(cells.get(name), library.Generated)]
+    if wrong:
+        raise library.LibraryError("\n".join(f"{name}: not a generated cell of cells/library.yaml" for name in wrong))
+    chosen = {name: library.chosen_order(cells[name]) for name in names}
+    for name, (orders, trail) in chosen.items():
         library.record_stack(name, orders)
-        print(f"{name}: stack {orders}, gate order {' '.join(trail.gates)}, {trail.cost} breaks")
+        searched = "" if trail.complete else f", the best found within {euler.LIMIT} candidates"
+        print(f"{name}: stack {orders}, gate order {' '.join(trail.gates)}, {trail.cost} breaks{searched}")
 
 
 def main(argv=None):
@@ -181,6 +182,7 @@ def main(argv=None):
     chosen.add_argument("names", nargs="+")
     args = parser.parse_args(argv)
     try:
+        template.load(template.PATH)
         cells = library.read()
         if args.command == "cells":
             print(" ".join(cells))

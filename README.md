@@ -78,9 +78,25 @@ committed typical Liberty. A view that is not committed yet is taken from `build
 new cell is drawn, abstracted and extracted before anything of it is committed. A hand cell is drawn
 from the macro that its entry names. The GDS is drawn with `klayout -b` and `RUBYLIB=macros`.
 
-Every entry is checked before any view is written. A refused cell stops the build with one line for
-each refusal, each naming the cell, and leaves no view of any cell behind. `voles.cli install` copies
-only views of the cells in `cells/library.yaml`.
+`cells/library.yaml` is read strictly, and every entry is checked before any view is written. Each
+refusal is one line that names the cell and the key (`hv_bad_1: drive: -1 is not a positive number`),
+every refusal of the file is reported in one run, and no view of any cell is left behind. An unknown
+key, a cell or key given twice, an output named as an input, a drive or load_ff that is not a positive
+number, more than 6 inputs, a missing hand netlist or macro, and port names that SPICE would join
+(names that differ only in case, VDD, VSS and the inner nets n1, p1 and so on) are refused, and so is a
+cell that sizing or layout cannot build. `voles.cli install` copies only views of the cells in
+`cells/library.yaml`.
+
+The template is checked in the same way by Python and by the Ruby procedures. A missing key, a
+non-number, a row height that is not a whole number of 0.42 um Metal1 tracks, a site width other than
+the Metal2 pitch and a layer that the template's layer table does not hold stop the build with the
+key's name. `rails.layer` and `pins.layer` name the layers of the rails and the pins, whose pin and
+text purposes are the layers of the same name with `_pin` and `_text`. Both are Metal1, the layer of
+the cells' wiring, and the procedures draw no via to another layer.
+
+The trail search tries at most 100,000 candidates (partial trails extended by one device) for one
+cell, and a 6-input NAND needs 5,752. Where the bound is reached, the best trail found so far is kept
+and `make order` says so. It is a legal trail, and it depends only on the network and the bound.
 
 The LEF gives each input pin its ANTENNAGATEAREA and each output its ANTENNADIFFAREA, measured on the
 built GDS, so that a router can find and repair antenna faults on long nets.
