@@ -223,6 +223,26 @@ def test_held_input_energy_against_its_transition():
     assert sorted(energies["rise_power"]) == list(range(len(characterize.SLEWS)))
 
 
+def test_each_held_edge_has_an_instance_from_its_operating_point():
+    run = characterize.deck(TYPICAL, chosen("hv_nand2_1"))
+    held = [slot for slot in run.slots if slot.pin == "A" and slot.sense == "held"][0]
+    rising, falling = characterize.held_prefixes(held)
+    assert rising != falling
+    sources = {line.split()[0]: line.split(None, 3)[3] for line in run.text.splitlines() if line.startswith("v")}
+    assert sources[f"v{rising}_a"] == "pwl(0 0 'first' 0 'first+ramp' 'vdd')"
+    assert sources[f"v{falling}_a"] == "pwl(0 'vdd' 'first' 'vdd' 'first+ramp' 0)"
+    assert sources[f"v{rising}_b"] == sources[f"v{falling}_b"] == "0"
+
+    point = characterize.DATASHEET_POINT
+    _, first, second, _ = characterize.timing(point)
+    lines, _ = characterize.measures(held, point, TYPICAL.vdd)
+    for window, prefix in ((1, rising), (2, falling)):
+        supply = characterize.figure_name(point, held, f"supply{window}")
+        end = characterize.figure_name(point, held, f"end{window}")
+        assert f"meas tran {supply} integ i(v{prefix}_vdd) from={first:g}n to={second:g}n" in lines
+        assert f"meas tran {end} find v({prefix}_y) at={second:g}n" in lines
+
+
 def test_held_output_must_stay():
     run = characterize.deck(TYPICAL, chosen("hv_nand2_1"))
     figures = settled(run)

@@ -128,12 +128,50 @@ def held_power(name, pin, state):
             for edge in ("rise", "fall")}
 
 
-@pytest.mark.parametrize("name, pin, held, ports", [
-    ("hv_aoi21_1", "B1", "A1&A2", {"A1": VDD, "A2": VDD}),
-    ("hv_nand2_1", "A", "!B", {"B": 0}),
+def test_held_input_energy_from_its_operating_point(tmp_path):
+    # B1 rising and falling while A1 and A2 hold Y low, each edge in an instance of its own started from the
+    # operating point of the state before it, over a longer window than the characteriser's
+    ramp = characterize.SLEWS[characterize.DATASHEET_POINT[0]] / 0.6
+    body = f"""
+xr vdd vdd br yr vddr 0 hv_aoi21_1
+xf vdd vdd bf yf vddf 0 hv_aoi21_1
+vdd vdd 0 {VDD}
+vddr vddr 0 {VDD}
+vddf vddf 0 {VDD}
+vbr br 0 pwl(0 0 1n 0 {1 + ramp}n {VDD})
+vbf bf 0 pwl(0 {VDD} 1n {VDD} {1 + ramp}n 0)
+cr yr 0 10f
+cf yf 0 10f
+.control
+tran 1p 7n 0 10p
+meas tran rising integ i(vddr) from=0.5n to=7n
+meas tran falling integ i(vddf) from=0.5n to=7n
+meas tran before_rise find v(xr.p1) at=0.5n
+meas tran before_fall find v(xf.p1) at=0.5n
+echo "figure rising = $&rising"
+echo "figure falling = $&falling"
+echo "figure before_rise = $&before_rise"
+echo "figure before_fall = $&before_fall"
+.endc"""
+    found = simulate(tmp_path, ["hv_aoi21_1"], body)
+    table = held_power("hv_aoi21_1", "B1", "A1&A2")
+
+    # p1, between B1's PMOS and the A1/A2 pair, a threshold above Y with B1 low and near VDD with B1 high
+    assert found["before_rise"] == pytest.approx(0.89, abs=0.05)
+    assert found["before_fall"] == pytest.approx(3.28, abs=0.05)
+    by_hand = {"rise": -found["rising"] * VDD * 1e12, "fall": -found["falling"] * VDD * 1e12}
+    assert abs(table["rise"] - table["fall"]) > 0.5 * abs(table["fall"]), "the edges must differ here for a swap to show"
+    assert by_hand["rise"] == pytest.approx(table["rise"], rel=0.02)
+    assert by_hand["fall"] == pytest.approx(table["fall"], rel=0.02)
+    assert by_hand["rise"] + by_hand["fall"] == pytest.approx(table["rise"] + table["fall"], rel=0.05)
+
+
+@pytest.mark.parametrize("name, pin, held, ports, cycle", [
+    ("hv_aoi21_1", "B1", "A1&A2", {"A1": VDD, "A2": VDD}, -0.007),
+    ("hv_nand2_1", "A", "!B", {"B": 0}, 0.35),
 ])
-def test_held_input_energy_in_steady_toggling(tmp_path, name, pin, held, ports):
-    # five settled cycles of 4.25 ns with 125 ps ramps, each edge in its own half period
+def test_held_input_energy_in_steady_toggling(tmp_path, name, pin, held, ports, cycle):
+    # cycle in fJ; five settled cycles of 4.25 ns with 125 ps ramps, each edge in its own half period
     order = {"hv_aoi21_1": ["A1", "A2", "B1"], "hv_nand2_1": ["A", "B"]}[name]
     sources = "\n".join(f"v{port} {port.lower()} 0 {level}" for port, level in ports.items())
     body = f"""
@@ -153,6 +191,12 @@ echo "figure cycles = $&cycles"
 .endc"""
     found = simulate(tmp_path, [name], body)
     table = held_power(name, pin, held)
-    assert -found["rising"] * VDD * 1e12 == pytest.approx(table["rise"], abs=5e-4)
-    assert -found["falling"] * VDD * 1e12 == pytest.approx(table["fall"], abs=5e-4)
-    assert -found["cycles"] * VDD * 1e12 / 5 == pytest.approx(table["rise"] + table["fall"], abs=2.5e-4)
+    rising, falling = -found["rising"] * VDD * 1e12, -found["falling"] * VDD * 1e12
+    per_cycle = -found["cycles"] * VDD * 1e12 / 5
+
+    # the state before a rise is the same as at its operating point, but a node that floats before a fall
+    # has no time to be recharged, so the Liberty's fall is the dearer
+    assert rising == pytest.approx(table["rise"], abs=5e-4)
+    assert falling <= table["fall"] + 5e-4
+    assert per_cycle == pytest.approx(rising + falling, abs=2.5e-4)
+    assert per_cycle * 1e3 == pytest.approx(cycle, abs=0.002)

@@ -39,7 +39,8 @@ class CharacterisationError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Slot:
-    """One instance of a cell in the deck: an input that switches while the others are held."""
+    """An input of a cell and one level of the others, which are held. A held slot has two instances in
+    the deck, one for each edge, and any other slot one."""
     index: int
     cell: str
     pin: str
@@ -153,6 +154,11 @@ def instance(prefix, cell, cell_ports, sources):
     return lines
 
 
+def held_prefixes(slot):
+    """Instances of a held slot, the input rising in the first and falling in the second."""
+    return f"s{slot.index}", f"s{slot.index}f"
+
+
 def figure_name(point, slot, figure):
     return f"p{point[0]}{point[1]}_s{slot.index}_{figure}"
 
@@ -165,10 +171,10 @@ def measures(slot, point, vdd):
     half = vdd / 2
     lines, names = [], []
     if slot.sense == "held":
-        for window, start, stop in ((1, first, second), (2, second, end)):
+        for window, held in enumerate(held_prefixes(slot), 1):
             name = lambda figure: figure_name(point, slot, f"{figure}{window}")
-            lines += [f"meas tran {name('supply')} integ i(v{prefix}_vdd) from={start:g}n to={stop:g}n",
-                      f"meas tran {name('end')} find {out} at={stop:g}n"]
+            lines += [f"meas tran {name('supply')} integ i(v{held}_vdd) from={first:g}n to={second:g}n",
+                      f"meas tran {name('end')} find v({node(held, slot.output)}) at={second:g}n"]
             names += [name("supply"), name("end")]
         return lines, names
     windows = ((1, first, second, "rise", slot.edges()[0]), (2, second, end, "fall", slot.edges()[1]))
@@ -204,9 +210,20 @@ def deck(corner, cells, extracted=spice.EXTRACTED):
     # one instance an arc and side state, input rising then falling
     for slot in slots:
         sources = {pin: ("'vdd'" if level else "0") for pin, level in slot.side}
-        sources[slot.pin] = "pwl(0 0 'first' 0 'first+ramp' 'vdd' 'second' 'vdd' 'second+ramp' 0)"
         lines.append(f"* {slot.describe()}")
-        lines += instance(f"s{slot.index}", slot.cell, cell_ports[slot.cell], sources)
+        if slot.sense != "held":
+            sources[slot.pin] = "pwl(0 0 'first' 0 'first+ramp' 'vdd' 'second' 'vdd' 'second+ramp' 0)"
+            lines += instance(f"s{slot.index}", slot.cell, cell_ports[slot.cell], sources)
+            continue
+
+        # Each edge of a held input has an instance of its own that starts from the operating point of the
+        # state before it. A node that floats in that state is recharged by leakage between rare edges, and
+        # an edge that followed the other one by a few ns would miss that charge.
+        rising, falling = held_prefixes(slot)
+        sources[slot.pin] = "pwl(0 0 'first' 0 'first+ramp' 'vdd')"
+        lines += instance(rising, slot.cell, cell_ports[slot.cell], sources)
+        sources[slot.pin] = "pwl(0 'vdd' 'first' 'vdd' 'first+ramp' 0)"
+        lines += instance(falling, slot.cell, cell_ports[slot.cell], sources)
 
     # one instance a cell for leakage, its inputs on parameters
     leakage = {}
@@ -334,7 +351,8 @@ def settled(run, figures, point, slot, window, target):
 
 def tables(run, figures, leakage):
     """{(cell, pin): arc} with 7x7 tables in ns and pJ, each the worst switching side state, the pin's
-    capacitances in pF, and the energy of each held side state against the input transition."""
+    capacitances in pF, and the energy of each edge of a held side state, from the operating point
+    before it, against the input transition."""
     vdd = run.corner.vdd
     found = {}
     for slot in run.slots:
@@ -349,7 +367,7 @@ def tables(run, figures, leakage):
                 for window, edge in ((1, "rise"), (2, "fall")):
                     settled(run, figures, point, slot, window, vdd if slot.level else 0.0)
                     if point[1] == DATASHEET_POINT[1]:
-                        energy = -vdd * figures[figure_name(point, slot, f"supply{window}")] - mean_leakage * lengths[window] * 1e-9
+                        energy = -vdd * figures[figure_name(point, slot, f"supply{window}")] - mean_leakage * (second - first) * 1e-9
                         arc["held"].setdefault(slot.side, {}).setdefault(f"{edge}_power", {})[point[0]] = energy * 1e12
                 continue
             for window, edge in ((1, slot.edges()[0]), (2, slot.edges()[1])):
