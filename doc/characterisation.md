@@ -2,43 +2,81 @@
 
 The Liberty files of voles_hv are written by `python -m voles.characterize` (`make lib`), one ngspice
 batch session for each corner, the two sessions at once, each on one thread. A session includes the
-netlists that `signoff extract` wrote, the kit's model sections of its corner, and one instance of a
-cell for every input and every side state of the other inputs. Where the input switches the output
-the instance gives the arc's delays, transitions and energies, and where the side state holds the
-output it gives the input's own energy. Every transient analysis simulates all instances at once. A
-transient covers one table point, with the input rising and then falling, a window after each edge that
-grows with the load (1.5 ns plus 150 ns per pF) so that every output settles within 1% of its rail, and
-a step limit of 10 ps.
+netlists that `signoff extract` wrote, the kit's model sections of its corner, and instances of each
+cell for every input and every side state of the other inputs. Where the input switches the output, one
+instance gives the arc's delays, transitions and energies, with the input rising and then falling.
+Where the side state holds the output, two instances give the input's own energy, one for each edge.
+Every transient analysis simulates all instances at once. A transient covers one table point, with a
+window after each edge that grows with the load (1.5 ns plus 150 ns per pF) so that every output
+settles within 1% of its rail, and a step limit of 10 ps.
 
 | cell | instances that switch the output | instances that hold it |
 |---|---|---|
 | hv_inv_1 | 1 | 0 |
-| hv_nand2_1 | 2 | 2 |
-| hv_aoi21_1 | 5 | 7 |
+| hv_nand2_1 | 2 | 4 |
+| hv_aoi21_1 | 5 | 14 |
 
 | work in each session | count |
 |---|---|
 | table points (7 transitions by 7 loads), one transient analysis each | 49 |
-| instances in each transient | 17 |
+| instances in each transient | 26 |
 | operating points for leakage (every input state of every cell) | 16 |
+
+## Held inputs
+
+An input edge that leaves the output where it is starts from the DC operating point of the state
+before it, which is where its instance's transient starts. The input of one instance rises at the
+start of the first window and that of the other falls, and both are measured over that window. The
+energy is the charge drawn from VDD over the window times VDD, less the cell's mean leakage over it,
+and it is written at 10 fF against the input transition. This is what an input that toggles rarely
+(an enable) costs. A node that floats in the state before the edge is recharged by leakage between
+such edges, and that charge is drawn from VDD.
+
+In hv_aoi21_1 with A1 and A2 high, the net p1 between B1's PMOS and the A1/A2 pair floats while B1 is
+high. Leakage through the A1/A2 pair holds it at 3.28 V at the typical corner. With B1 low, p1 is joined
+to Y through B1's PMOS, which leaves it a threshold above Y, at 0.89 V. When B1 falls, p1 drops by
+2.4 V and its capacitance to the n-well draws that charge from VDD. When B1 rises, its coupling to the
+n-well returns charge to VDD. The two levels of p1 are the operating points of
+test_held_input_energy_from_its_operating_point in tests/test_tables.py, which holds them and compares
+both edges with a transient of its own.
+
+| B1 with A1&A2 | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| rise_power at 75 ps (fJ) | -10.37 | -8.76 |
+| fall_power at 75 ps (fJ) | 21.06 | 18.50 |
+| rise and fall at 20 ps (fJ) | 10.65 | 9.71 |
+| signoff's ngspice figure at 20 ps and 1 fF (fJ) | 10.37 | 9.36 |
+
+The Liberty figures are from the timed run below. The last row is from `signoff run signoff/voles.toml
+--only arcs` (signoff 1.6c) on that Liberty, in which all 158 items of the arcs check passed.
+
+An input that toggles fast costs less, because the floating node has no time to be recharged. With B1
+toggled at 235 MHz (a 4.25 ns period and 125 ps ramps), p1 stays near its level with B1 low, and a
+cycle of B1 draws -0.007 fJ from VDD at the typical corner. The same bench gives 0.35 fJ a cycle for
+hv_nand2_1's A with B low, whose Liberty gives 0.50 fJ at 75 ps. These are the five settled cycles of
+test_held_input_energy_in_steady_toggling in tests/test_tables.py, which holds both figures. A power
+tool that reads the Liberty books the rarely toggled figure, so it overstates an input that toggles
+fast while the output is held, by up to 10.7 fJ a cycle of hv_aoi21_1's B1.
 
 ## Timed run
 
-The run below was made on 2026-12-20 from 00:09:29 to 00:12:45 UTC with
-`/usr/bin/time .venv/bin/python -m voles.characterize`, on the netlists extracted from the cells of
-this commit. The machine is an x86_64 AMD EPYC host with 8 cores, of which the run used two (191% of a
-core by `time`), and ngspice-45.
+The run below was made on 2026-12-20 from 18:33:57 to 18:47:16 UTC by `make views`, whose
+`python -m voles.characterize` wrote the committed Liberty, on the netlists extracted from the cells of
+this commit. The machine is an x86_64 Intel Xeon host at 2.0 GHz with 8 cores, which other jobs shared,
+and ngspice-45. The whole `make views` took 13 min 37 s at 196% of a core by `/usr/bin/time`. Each corner
+runs the shared deck and then the flip-flop's benches in series, and the times below are from the
+command's own lines and the times at which each session's deck and log were written.
 
-| corner | session wall time | points | operating points |
-|---|---|---|---|
-| typ_3p30V_25C | 179 s | 49 | 16 |
-| slow_3p00V_125C | 195 s | 49 | 16 |
-| both at once, whole command | 196 s | | |
+| corner | shared deck | flip-flop arcs and leakage | flip-flop constraints and widths | whole corner |
+|---|---|---|---|---|
+| typ_3p30V_25C | 462 s | 107 s | 216 s | 783 s |
+| slow_3p00V_125C | 469 s | 110 s | 218 s | 797 s |
 
-The CI budget for characterisation is 10 minutes on 2 cores. In a whole `.ci/run` on a clean clone of
-this commit's parent, held to cores 0 and 1 by `taskset -c 0,1`, the sessions took 161 s and 171 s and
-the whole CI run 310 s. The flip-flop's constraint bisections are
-not part of this run, because the flip-flop is not built yet.
+Both corners ran at once in 13.3 min, against a CI budget of 20 min on 2 cores for characterisation.
+
+The second instance of each held side state makes the shared deck dearer. Run side by side on the same
+host, the typical corner's deck took 479 s with 26 instances and 340 s with the 17 of the deck in which
+each held input rose and then fell in one instance.
 
 hv_tie_1 draws no more than 1e-4 pW at either corner, because every device of it has its drain at
 its source's potential. That is below what the operating point resolves, and the sign of the figure
@@ -90,7 +128,8 @@ output that rises. Q and Q_N move in the same window, so the arcs to Q and to Q_
 that window's energy, and a power tool that adds the two outputs counts it once.
 
 Each input energy is taken where the input's edge moves no output, against the input's own transition
-at 10 fF.
+at 10 fF. These windows follow the instance's previous edge by the ramp and 1.0 ns, so unlike the held
+inputs of the shared deck they do not start from an operating point.
 
 | pin | when | rising edge | falling edge |
 |---|---|---|---|
