@@ -143,10 +143,12 @@ is the energy drawn from VDD over the edge, less leakage and, on a rising output
 C VDD^2. It can be slightly negative on a falling output at fast input edges, where the input's
 coupling returns charge to VDD, and the sum of the two edges is what signoff compares. Every input is
 the related pin of one internal_power group on the output that it switches. An input edge that leaves
-the output where it is (a side input holding it) is simulated too, and the input pin carries one
-internal_power group for each such state, with the state as its `when`, against the input transition
-at 10 fF. Pin capacitance
-is the charge that the input draws over a whole edge, divided by VDD, at 75 ps and 10 fF. Leakage is
+the output where it is (a side input holding it) is simulated too, each edge in an instance of its own
+that starts from the DC operating point of the state before it, as for an input that toggles rarely
+(an enable). A node that floats in that state is recharged by leakage between such edges, and that
+charge is drawn from VDD, so an input toggled fast costs less, as `doc/characterisation.md` gives. The
+input pin carries one internal_power group for each such state, with the state as its `when`, against
+the input transition at 10 fF. Pin capacitance is the charge that the input draws over a whole edge, divided by VDD, at 75 ps and 10 fF. Leakage is
 given for every input state. The Verilog path delays are the cell_rise and cell_fall entries at
 75 ps and 10 fF of the typical Liberty, as each model's first lines state. The timed run is in
 `doc/characterisation.md`.
