@@ -319,3 +319,12 @@ def test_run_passes_the_flop_to_every_corner(tmp_path, monkeypatch, capsys):
     assert characterize.main(["--out", str(tmp_path)]) == 0
     assert given == [["hv_dfrbp_1", "hv_inv_1"]] * len(spice.corners())
     assert capsys.readouterr().out.count("the benches of hv_dfrbp_1") == len(spice.corners())
+
+
+def test_a_bad_template_stops_with_its_key(tmp_path, monkeypatch, capsys):
+    bad = tmp_path / "hv_row.yaml"
+    bad.write_text((ROOT / "template" / "hv_row.yaml").read_text().replace("  unit_n: 0.50 ", "  unit_n: abc "))
+    monkeypatch.setattr(characterize.template, "PATH", bad)
+    assert characterize.main(["--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"voles.characterize: {bad}: devices.unit_n: abc is not a number\n"
+    assert not (tmp_path / "out").exists()

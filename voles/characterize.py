@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from voles import expression, lef, library, liberty_view, spice
+from voles import expression, lef, library, liberty_view, spice, template
 from voles.template import ROOT
 
 SLEWS = (0.02, 0.075, 0.15, 0.3, 0.6, 1.2, 2.4)          # ns, 20% to 80% of a linear ramp
@@ -456,11 +456,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUTPUT)
     args = parser.parse_args(argv)
     try:
+        template.load(template.PATH)
         cells = library.read()
         chosen = [spice.corner(name) for name in args.corners] if args.corners else spice.corners()
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
             results = list(pool.map(lambda corner: characterise(corner, cells), chosen))
-    except (CharacterisationError, spice.SpiceError, library.LibraryError) as error:
+    except (CharacterisationError, spice.SpiceError, library.LibraryError, template.TemplateError) as error:
         print(f"voles.characterize: {error}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
