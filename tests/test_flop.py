@@ -7,11 +7,15 @@ from voles.characterize import DATASHEET_POINT, LOADS, SLEWS, CharacterisationEr
 
 TYPICAL = spice.corner("typ_3p30V_25C")
 VDD = TYPICAL.vdd
-FIGURE = re.compile(r"^(?:(q|q_n)_(start|end|delay|slew)|(supply|input))(\d?)$")
+FIGURE = re.compile(r"^(?:(q|q_n)_(start|end|delay|slew)|(supply|input))$")
 
 
 def instance_named(words):
     return next(instance for instance in flop.INSTANCES if instance.name.endswith(words))
+
+
+def held_edge(words):
+    return instance_named(f"{words} (outputs held)")
 
 
 def settled(session):
@@ -25,13 +29,12 @@ def settled(session):
             figures[name] = VDD * flop.output_level(output.upper(), state["Q"]) if output else -1e-12
             continue
         instance = flop.INSTANCES[int(match[3])]
-        output, kind, charge, window = FIGURE.match(match[4]).groups()
+        output, kind, charge = FIGURE.match(match[4]).groups()
         states = instance.states()
         if kind in ("start", "end"):
-            figures[name] = VDD * flop.output_level(output.upper(), states[0 if kind == "start" else int(window)][1])
+            figures[name] = VDD * flop.output_level(output.upper(), states[kind == "end"][1])
         elif charge == "input":
-            rising = states[int(window)][0][instance.edges[int(window) - 1]]
-            figures[name] = -1e-14 if rising else 1e-14
+            figures[name] = -1e-14 if states[1][0][instance.pin] else 1e-14
         else:
             figures[name] = {"delay": 3e-10, "slew": 1e-10, "supply": -1e-13}[kind or charge]
     return figures
@@ -48,21 +51,40 @@ def whole():
 
 
 @pytest.fixture(scope="module")
+def held():
+    return flop.held_deck(TYPICAL)
+
+
+@pytest.fixture(scope="module")
 def still():
     return flop.leakage_deck(TYPICAL)
 
 
-def tabled(session, figures, still):
-    return flop.tables(session, figures, flop.leakage_of(still, settled(still)))
+def both(whole, held):
+    return (whole, held), settled(whole) | settled(held)
+
+
+def tabled(sessions, figures, still):
+    return flop.tables(sessions, figures, flop.leakage_of(still, settled(still)))
 
 
 # the instances and the deck
 
-def test_each_instance_moves_its_outputs_in_the_first_window_only():
-    for instance in flop.INSTANCES:
-        bits = [stored for _, stored in instance.states()]
-        assert bits[0] != bits[1] and len(set(bits[1:])) == 1, instance.name
-    assert [instance.states()[1][1] for instance in flop.INSTANCES] == [True, False, False, False, False, False]
+def test_arc_edges_move_both_outputs_and_held_edges_none():
+    assert all(instance.moves() for instance in flop.ARCS) and not any(instance.moves() for instance in flop.HELD)
+    assert [instance.states()[1][1] for instance in flop.ARCS] == [True, False, False, False, False, False]
+    assert [instance.index for instance in flop.INSTANCES] == list(range(len(flop.INSTANCES)))
+
+
+def test_held_edges_give_each_when_both_edges_once():
+    found = {}
+    for instance in flop.HELD:
+        (pins, stored), (after, _) = instance.states()
+        when = tuple((other, stored if other == "Q" else pins[other]) for other in flop.WHEN[instance.pin])
+        found.setdefault((instance.pin, when), []).append("rise" if after[instance.pin] else "fall")
+    assert len(found) == 8 and all(sorted(edges) == ["fall", "rise"] for edges in found.values())
+    assert sorted(when for pin, when in found if pin == "RESET_B") == [
+        (("CLK", clock), ("D", data), ("Q", False)) for clock in (False, True) for data in (False, True)]
 
 
 def test_leakage_states():
@@ -70,29 +92,59 @@ def test_leakage_states():
     assert all(state["RESET_B"] or not state["Q"] for state in flop.LEAKAGE_STATES)
 
 
-def test_deck_holds_every_point_once(whole):
+def test_deck_holds_every_point_once(whole, held):
     assert whole.text.count("\ntran ") == len(characterize.points())
     steps = [float(line.split()[-1].rstrip("n")) for line in whole.text.splitlines() if line.startswith("tran ")]
     assert min(steps) == characterize.MAX_STEP and max(steps) == 4 * characterize.MAX_STEP
-    assert "reset" not in whole.text.splitlines()
-    assert len(whole.expected) == len(set(whole.expected))
+    assert held.grid == tuple((slew, DATASHEET_POINT[1]) for slew in range(len(SLEWS)))
+    assert held.text.count("\ntran ") == len(SLEWS)
+    for session in (whole, held):
+        assert "reset" not in session.text.splitlines()
+        assert len(session.expected) == len(set(session.expected))
+    assert not set(whole.expected) & set(held.expected)
 
 
 def test_transient_ends_on_a_stop_condition_short_of_its_stop_time():
     for point in characterize.points():
-        bounds, count = flop.timing(point)
-        stop, tran = flop.transient(point, bounds[count])
-        assert stop == f"stop when time > {bounds[count] + characterize.TAIL:g}n"
-        assert float(tran.split()[2].rstrip("n")) > bounds[count] + characterize.TAIL
+        end = flop.timing(point, flop.ARCS[0])[1]
+        stop, tran = flop.transient(point, end)
+        assert stop == f"stop when time > {end + characterize.TAIL:g}n"
+        assert float(tran.split()[2].rstrip("n")) > end + characterize.TAIL
         assert float(tran.split()[-1].rstrip("n")) == pytest.approx(flop.step_limit(point))
 
 
-def test_later_windows_only_at_the_datasheet_load():
+def test_held_window_is_the_ramp_and_a_quiet_time_at_every_load():
     for point in characterize.points():
-        bounds, count = flop.timing(point)
-        assert count == (flop.WINDOWS if point[1] == DATASHEET_POINT[1] else 1)
         ramp = SLEWS[point[0]] / 0.6
-        assert bounds[1] - bounds[0] == pytest.approx(ramp + flop.SETTLE + flop.SETTLE_PER_PF * LOADS[point[1]])
+        start, end = flop.timing(point, flop.ARCS[2])
+        assert start == characterize.START
+        assert end - start == pytest.approx(ramp + flop.SETTLE + flop.SETTLE_PER_PF * LOADS[point[1]])
+        start, end = flop.timing(point, flop.HELD[0])
+        assert end - start == pytest.approx(ramp + flop.QUIET)
+
+
+def test_every_edge_starts_from_the_operating_point_of_its_state(whole, held):
+    for session in (whole, held):
+        lines = session.text.splitlines()
+        for instance in session.instances:
+            (pins, stored), (after, _) = instance.states()
+            prefix = f"s{instance.index}"
+            assert flop.nodesets(prefix, pins, stored, VDD) in lines, instance.name
+            source = next(line for line in lines if line.startswith(f"v{prefix}_{instance.pin.lower()} "))
+            levels = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[1::2]]
+            assert levels == [VDD * pins[instance.pin]] * 2 + [VDD * after[instance.pin]] * 2, instance.name
+            for other in flop.INPUTS:
+                if other != instance.pin:
+                    assert f"v{prefix}_{other.lower()} {prefix}_{other.lower()} 0 {flop.level(pins[other])}" in lines
+
+
+def test_edge_and_window_end_are_corners_of_the_input():
+    point = (4, 2)
+    ramp = SLEWS[4] / 0.6
+    for instance in (flop.ARCS[0], flop.HELD[0]):
+        start, end = flop.timing(point, instance)
+        corners = [float(word.rstrip("n")) for word in flop.waveform(instance, point, VDD).split()[::2]]
+        assert corners == pytest.approx([0, start, start + ramp, end])
 
 
 def test_nodesets_name_the_inner_nets_of_the_extracted_netlist():
@@ -106,6 +158,8 @@ def test_nodesets_name_the_inner_nets_of_the_extracted_netlist():
 def test_missing_netlist_or_port_fails(tmp_path):
     with pytest.raises(CharacterisationError, match="no extracted netlist"):
         flop.arcs_deck(TYPICAL, tmp_path)
+    with pytest.raises(CharacterisationError, match="no extracted netlist"):
+        flop.held_deck(TYPICAL, tmp_path)
     (tmp_path / f"{flop.CELL}.spice").write_text(f".subckt {flop.CELL} CLK D Q Q_N VDD VSS\n.ends\n")
     with pytest.raises(CharacterisationError, match="no port RESET_B"):
         flop.leakage_deck(TYPICAL, tmp_path)
@@ -113,15 +167,22 @@ def test_missing_netlist_or_port_fails(tmp_path):
 
 # parsing
 
-def test_parse_takes_every_figure(whole, still):
-    for session in (whole, still):
+def test_parse_takes_every_figure(whole, held, still):
+    for session in (whole, held, still):
         figures = settled(session)
         assert characterize.parse(session, printed(figures)) == figures
 
 
 def test_missing_figure_names_instance_and_point(whole):
-    with pytest.raises(CharacterisationError, match=r"capturing 1 at slew 0.3 ns and load 0.04 pF \(q_slew1\): no figure"):
-        characterize.parse(whole, printed(settled(whole), drop={"p34_s0_q_slew1"}))
+    with pytest.raises(CharacterisationError, match=r"capturing 1 at slew 0.3 ns and load 0.04 pF \(q_slew\): no figure"):
+        characterize.parse(whole, printed(settled(whole), drop={"p34_s0_q_slew"}))
+
+
+def test_missing_held_figure_names_its_edge(held):
+    name = characterize.figure_name((5, 2), held_edge("RESET_B rising with CLK=1, D=1, Q=0"), "supply")
+    with pytest.raises(CharacterisationError, match=r"RESET_B rising with CLK=1, D=1, Q=0 \(outputs held\) at slew 1.2 ns "
+                                                    r"and load 0.01 pF \(supply\): no figure"):
+        characterize.parse(held, printed(settled(held), drop={name}))
 
 
 def test_missing_leakage_figure_names_its_state(still):
@@ -131,15 +192,15 @@ def test_missing_leakage_figure_names_its_state(still):
 
 
 def test_failed_measure_fails(whole):
-    line = "Error: measure  p12_s3_q_n_delay1  trig : out of interval"
-    with pytest.raises(CharacterisationError, match=r"clearing with CLK=0, D=1 at slew 0.075 ns and load 0.01 pF \(q_n_delay1\): the measure failed"):
+    line = "Error: measure  p12_s3_q_n_delay  trig : out of interval"
+    with pytest.raises(CharacterisationError, match=r"clearing with CLK=0, D=1 at slew 0.075 ns and load 0.01 pF \(q_n_delay\): the measure failed"):
         characterize.parse(whole, printed(settled(whole), extra=[line]))
 
 
 @pytest.mark.parametrize("line, words", [
-    ("voles p12_s0_q_delay1 = ", "is not a number"),
-    ("voles p12_s0_q_delay1 = 4.6e-10ns", "is not a number"),
-    ("voles p12_s0_q_delay1 4.6e-10", "unparsed line"),
+    ("voles p12_s0_q_delay = ", "is not a number"),
+    ("voles p12_s0_q_delay = 4.6e-10ns", "is not a number"),
+    ("voles p12_s0_q_delay 4.6e-10", "unparsed line"),
 ])
 def test_garbled_figure_fails(whole, line, words):
     with pytest.raises(CharacterisationError, match=words):
@@ -155,16 +216,16 @@ def test_failed_transient_fails(whole):
 # judges
 
 @pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False)])
-@pytest.mark.parametrize("figure", ["p66_s0_q_end1", "p02_s5_q_n_end3", "p40_s1_q_start"])
-def test_outputs_must_sit_at_their_rails(whole, still, figure, share, passes):
-    figures = settled(whole)
+@pytest.mark.parametrize("figure", ["p66_s0_q_end", "p40_s1_q_start", "p02_s21_q_n_end", "p62_s6_q_start"])
+def test_outputs_must_sit_at_their_rails(whole, held, still, figure, share, passes):
+    sessions, figures = both(whole, held)
     value = figures[figure]
     figures[figure] = value - share * VDD if value else share * VDD
     if passes:
-        tabled(whole, figures, still)
+        tabled(sessions, figures, still)
     else:
         with pytest.raises(CharacterisationError, match=rf"\({figure.split('_', 2)[2]}\): the output is at"):
-            tabled(whole, figures, still)
+            tabled(sessions, figures, still)
 
 
 @pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False)])
@@ -197,13 +258,13 @@ def test_leakage_is_the_supply_current_times_vdd(still):
 
 
 @pytest.mark.parametrize("first, second", [(5.2e-10, 3.1e-10), (3.1e-10, 5.2e-10)])
-def test_clear_arc_is_the_slowest_side_state_in_either_order(whole, still, first, second):
-    figures = settled(whole)
-    figures[characterize.figure_name((3, 4), instance_named("CLK=0, D=1"), "q_n_delay1")] = first
-    figures[characterize.figure_name((3, 4), instance_named("CLK=1, D=1"), "q_n_delay1")] = second
-    figures[characterize.figure_name((3, 4), instance_named("CLK=1, D=0"), "q_slew1")] = 2.5e-10
-    figures[characterize.figure_name((3, 4), instance_named("CLK=0, D=0"), "supply1")] = -4e-13
-    arcs, _, _ = tabled(whole, figures, still)
+def test_clear_arc_is_the_slowest_side_state_in_either_order(whole, held, still, first, second):
+    sessions, figures = both(whole, held)
+    figures[characterize.figure_name((3, 4), instance_named("CLK=0, D=1"), "q_n_delay")] = first
+    figures[characterize.figure_name((3, 4), instance_named("CLK=1, D=1"), "q_n_delay")] = second
+    figures[characterize.figure_name((3, 4), instance_named("CLK=1, D=0"), "q_slew")] = 2.5e-10
+    figures[characterize.figure_name((3, 4), instance_named("CLK=0, D=0"), "supply")] = -4e-13
+    arcs, _, _ = tabled(sessions, figures, still)
     assert arcs[("RESET_B", "Q_N")]["cell_rise"][(3, 4)] == pytest.approx(0.52)
     assert arcs[("RESET_B", "Q_N")]["cell_rise"][(3, 3)] == pytest.approx(0.3)
     assert arcs[("RESET_B", "Q")]["fall_transition"][(3, 4)] == pytest.approx(0.25)
@@ -213,8 +274,8 @@ def test_clear_arc_is_the_slowest_side_state_in_either_order(whole, still, first
     assert arcs[("RESET_B", "Q")]["fall_power"][(3, 4)] == energy
 
 
-def test_arcs_hold_the_tables_of_the_contract(whole, still):
-    arcs, pins, input_power = tabled(whole, settled(whole), still)
+def test_arcs_hold_the_tables_of_the_contract(whole, held, still):
+    arcs, pins, input_power = tabled(*both(whole, held), still)
     clocked = {"cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"}
     assert {key: set(arc) for key, arc in arcs.items()} == {
         ("CLK", "Q"): clocked, ("CLK", "Q_N"): clocked,
@@ -233,62 +294,80 @@ def test_arcs_hold_the_tables_of_the_contract(whole, still):
             assert all(sorted(table) == list(range(len(SLEWS))) for table in edges.values())
 
 
-def test_energy_takes_the_load_off_the_rising_output_only(whole, still):
-    figures = settled(whole)
+def test_energy_takes_the_load_off_the_rising_output_only(whole, held, still):
+    sessions, figures = both(whole, held)
     capture = instance_named("capturing 1")
     point = (2, 6)
-    bounds, _ = flop.timing(point)
+    start, end = flop.timing(point, capture)
     leakage = flop.leakage_of(still, settled(still))
     mean = sum(watts for _, watts in leakage) / len(leakage)
-    arcs, _, _ = flop.tables(whole, figures, leakage)
-    drawn = 1e-13 * VDD - mean * (bounds[1] - bounds[0]) * 1e-9
+    arcs, _, _ = flop.tables(sessions, figures, leakage)
+    drawn = 1e-13 * VDD - mean * (end - start) * 1e-9
     assert arcs[("CLK", "Q")]["rise_power"][point] == pytest.approx((drawn - LOADS[6] * 1e-12 * VDD ** 2) * 1e12 / 2, rel=1e-6)
     assert arcs[("CLK", "Q_N")]["fall_power"][point] == arcs[("CLK", "Q")]["rise_power"][point]
-    figures[characterize.figure_name(point, capture, "supply1")] = -3e-13
-    arcs, _, _ = flop.tables(whole, figures, leakage)
+    figures[characterize.figure_name(point, capture, "supply")] = -3e-13
+    arcs, _, _ = flop.tables(sessions, figures, leakage)
     assert arcs[("CLK", "Q")]["rise_power"][point] == pytest.approx((drawn + 2e-13 * VDD - LOADS[6] * 1e-12 * VDD ** 2) * 1e12 / 2, rel=1e-6)
 
 
-def test_input_energy_where_no_output_moves(whole, still):
-    figures = settled(whole)
-    capture = instance_named("capturing 1")
-    figures[characterize.figure_name((5, 2), capture, "supply2")] = -5e-14
-    _, _, input_power = tabled(whole, figures, still)
+@pytest.mark.parametrize("rising, falling", [(-2e-14, -5e-14), (-5e-14, -2e-14)])
+def test_input_energy_where_no_output_moves(whole, held, still, rising, falling):
+    sessions, figures = both(whole, held)
+    figures[characterize.figure_name((5, 2), held_edge("CLK rising with D=1, RESET_B=1, Q=1"), "supply")] = rising
+    figures[characterize.figure_name((5, 2), held_edge("CLK falling with D=1, RESET_B=1, Q=1"), "supply")] = falling
+    figures[characterize.figure_name((5, 2), instance_named("capturing 1"), "supply")] = -7e-13
+    _, _, input_power = tabled(sessions, figures, still)
     groups = dict((tuple(sorted(when.items())), edges) for when, edges in input_power["CLK"])
     edges = groups[(("D", True), ("Q", True))]
-    assert edges["fall_power"][5] == pytest.approx(5e-14 * VDD * 1e12, rel=1e-3)
-    assert edges["rise_power"][5] == pytest.approx(1e-13 * VDD * 1e12, rel=1e-3)
+    assert edges["rise_power"][5] == pytest.approx(-rising * VDD * 1e12, rel=1e-3)
+    assert edges["fall_power"][5] == pytest.approx(-falling * VDD * 1e12, rel=1e-3)
+    assert groups[(("D", False), ("Q", False))]["rise_power"][5] == pytest.approx(1e-13 * VDD * 1e12, rel=1e-3)
 
 
 @pytest.mark.parametrize("clearing, quiet", [(5e-15, 4e-15), (4e-15, 5e-15)])
-def test_capacitance_is_the_most_charge_over_vdd_in_either_order(whole, still, clearing, quiet):
-    figures = settled(whole)
-    figures[characterize.figure_name(DATASHEET_POINT, instance_named("CLK=1, D=0"), "input1")] = clearing * VDD
-    figures[characterize.figure_name(DATASHEET_POINT, instance_named("CLK=1, D=0"), "input3")] = quiet * VDD
-    figures[characterize.figure_name(DATASHEET_POINT, instance_named("capturing 0"), "input4")] = -6e-15 * VDD
-    _, pins, _ = tabled(whole, figures, still)
+def test_capacitance_is_the_most_charge_over_vdd_in_either_order(whole, held, still, clearing, quiet):
+    sessions, figures = both(whole, held)
+    figures[characterize.figure_name(DATASHEET_POINT, instance_named("clearing with CLK=1, D=0"), "input")] = clearing * VDD
+    figures[characterize.figure_name(DATASHEET_POINT, held_edge("RESET_B falling with CLK=1, D=0, Q=0"), "input")] = quiet * VDD
+    figures[characterize.figure_name(DATASHEET_POINT, held_edge("D rising with CLK=1, RESET_B=1, Q=0"), "input")] = -6e-15 * VDD
+    figures[characterize.figure_name((2, 2), held_edge("D rising with CLK=0, RESET_B=1, Q=0"), "input")] = -9e-15 * VDD
+    _, pins, _ = tabled(sessions, figures, still)
     assert pins["RESET_B"]["fall_capacitance"] == pytest.approx(0.005)
     assert pins["D"]["rise_capacitance"] == pytest.approx(0.006)
     assert pins["CLK"]["rise_capacitance"] == pytest.approx(1e-14 / VDD * 1e12)
 
 
-def test_input_charge_of_the_wrong_sign_fails(whole, still):
-    figures = settled(whole)
-    figures[characterize.figure_name(DATASHEET_POINT, instance_named("capturing 1"), "input2")] = -1e-15
-    with pytest.raises(CharacterisationError, match="capturing 1: CLK draws a charge of the wrong sign in window 2"):
-        tabled(whole, figures, still)
+@pytest.mark.parametrize("words", ["capturing 1", "CLK falling with D=1, RESET_B=1, Q=1 (outputs held)"])
+def test_input_charge_of_the_wrong_sign_fails(whole, held, still, words):
+    sessions, figures = both(whole, held)
+    figures[characterize.figure_name(DATASHEET_POINT, instance_named(words), "input")] *= -0.1
+    with pytest.raises(CharacterisationError, match=re.escape(f"{words}: CLK draws a charge of the wrong sign")):
+        tabled(sessions, figures, still)
 
 
-def test_input_energy_needs_both_edges(still, monkeypatch):
-    shorter = flop.Instance(0, "CLK to Q and Q_N capturing 1", flop.INSTANCES[0].held, False, ("CLK", "CLK", "CLK"))
-    monkeypatch.setattr(flop, "INSTANCES", (shorter, *flop.INSTANCES[1:]))
-    session = flop.arcs_deck(TYPICAL, grid=[(0, 2), (1, 2)])
-    with pytest.raises(CharacterisationError, match=r"D when \(\('CLK', True\),\): an input energy without both edges"):
-        tabled(session, settled(session), still)
+def test_input_energy_needs_both_edges(whole, still, monkeypatch):
+    dropped = held_edge("D falling with CLK=1, RESET_B=1, Q=1")
+    monkeypatch.setattr(flop, "HELD", tuple(instance for instance in flop.HELD if instance != dropped))
+    held = flop.held_deck(TYPICAL, slews=[0, 1])
+    with pytest.raises(CharacterisationError, match=r"typ_3p30V_25C: hv_dfrbp_1 D when \(\('CLK', True\),\): an input energy without both"):
+        tabled(*both(whole, held), still)
 
 
-def test_summary_gives_each_arc_pin_and_the_leakage_range(whole, still):
-    arcs, pins, input_power = tabled(whole, settled(whole), still)
+def test_input_energy_needs_every_transition_of_the_held_session(whole, still):
+    held = flop.held_deck(TYPICAL, slews=[0, 1])
+    late = flop.deck(TYPICAL, "held edges", flop.HELD[:2], ((6, DATASHEET_POINT[1]),))
+    sessions, figures = both(whole, held)
+    with pytest.raises(CharacterisationError, match=r"CLK when \(\('D', False\), \('Q', False\)\): an input energy without both edges at"):
+        tabled((*sessions, late), figures | settled(late), still)
+
+
+def test_no_held_session_fails(whole, still):
+    with pytest.raises(CharacterisationError, match="typ_3p30V_25C: hv_dfrbp_1 CLK: no input energy"):
+        tabled((whole,), settled(whole), still)
+
+
+def test_summary_gives_each_arc_pin_and_the_leakage_range(whole, held, still):
+    arcs, pins, input_power = tabled(*both(whole, held), still)
     leakage = [({}, 2e-12), ({}, 7e-12)]
     text = flop.summary(TYPICAL, {"arcs": arcs, "pins": pins, "input_power": input_power, "leakage": leakage})
     assert "  CLK to Q: rise 0.3000 ns, transition 0.1000 ns" in text
@@ -304,8 +383,11 @@ def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("flop")
     still = flop.leakage_deck(TYPICAL)
     leakage = flop.leakage_of(still, characterize.parse(still, flop.run(still, folder / "leakage", "leakage")))
-    session = flop.arcs_deck(TYPICAL, grid=[DATASHEET_POINT])
-    arcs, pins, input_power = flop.tables(session, characterize.parse(session, flop.run(session, folder / "arcs", "arcs")), leakage)
+    sessions = (flop.arcs_deck(TYPICAL, grid=[DATASHEET_POINT]), flop.held_deck(TYPICAL, slews=[DATASHEET_POINT[0]]))
+    figures = {}
+    for session, name in zip(sessions, ("arcs", "held")):
+        figures |= characterize.parse(session, flop.run(session, folder / name, name))
+    arcs, pins, input_power = flop.tables(sessions, figures, leakage)
     return {"arcs": arcs, "pins": pins, "input_power": input_power, "leakage": leakage, "folder": folder}
 
 
@@ -388,3 +470,40 @@ def test_data_capacitance_against_a_deck_of_its_own(measured):
     figure = simulate(measured["folder"], "data", lines, control)
     farads = max(-figure(f"charge{number}") / VDD * 1e12 for number in (0, 1))
     assert measured["pins"]["D"]["rise_capacitance"] == pytest.approx(farads, rel=0.05)
+
+
+def test_held_reset_energy_against_a_deck_of_its_own(measured):
+    ramp = SLEWS[DATASHEET_POINT[0]] / 0.6
+    clear = 0.2 + ramp + flop.SETTLE + flop.SETTLE_PER_PF * LOADS[DATASHEET_POINT[1]]
+    # RESET_B rises in one flip-flop and falls in another, with CLK and D low and Q cleared, each from the
+    # operating point of the state before its edge. In a third, RESET_B clears a stored 1 at 0.2 ns and
+    # rises again as soon as the arc's window ends. x1, between the D and RESET_B NMOS of the input NAND,
+    # floats while RESET_B and D are low, and charges from VDD when RESET_B rises.
+    lines = ["vclk clk 0 0", "vd d 0 0",
+             f"xrise clk d q qn rb vr 0 {flop.CELL}", f"vr vr 0 {VDD}", f"vrb rb 0 pwl(0 0 1n 0 {1 + ramp}n {VDD})",
+             "cq q 0 10f", "cqn qn 0 10f",
+             f"xfall clk d fq fqn frb vf 0 {flop.CELL}", f"vf vf 0 {VDD}", f"vfrb frb 0 pwl(0 {VDD} 1n {VDD} {1 + ramp}n 0)",
+             "cfq fq 0 10f", "cfqn fqn 0 10f",
+             f".nodeset v(xfall.s)=0 v(xfall.sb)={VDD} v(xfall.mb)=0 v(xfall.m)={VDD}",
+             f"xsoon clk d sq sqn srb vs 0 {flop.CELL}", f"vs vs 0 {VDD}",
+             f"vsrb srb 0 pwl(0 {VDD} 0.2n {VDD} {0.2 + ramp}n 0 {clear}n 0 {clear + ramp}n {VDD})",
+             "csq sq 0 10f", "csqn sqn 0 10f",
+             f".nodeset v(xsoon.s)={VDD} v(xsoon.sb)=0 v(xsoon.mb)=0 v(xsoon.m)={VDD}"]
+    control = ["tran 1p 10n 0 5p",
+               "meas tran rising integ i(vr) from=0.5n to=8n", "meas tran falling integ i(vf) from=0.5n to=8n",
+               f"meas tran soon integ i(vs) from={clear}n to={clear + 7.5}n",
+               "meas tran held_before find v(fq) at=0.5n", "meas tran held_after find v(fq) at=8n",
+               "meas tran cleared_after find v(q) at=8n", "meas tran soon_after find v(sq) at=9.5n",
+               "meas tran x1_still find v(xrise.x1) at=0.5n", f"meas tran x1_soon find v(xsoon.x1) at={clear}n"]
+    figure = simulate(measured["folder"], "reset", lines, control)
+    for level in ("held_before", "held_after", "cleared_after", "soon_after"):
+        assert figure(level) == pytest.approx(0, abs=0.01), level
+    assert figure("x1_still") < 0.2 and figure("x1_soon") > 1.2
+
+    groups = {tuple(sorted(when.items())): edges for when, edges in measured["input_power"]["RESET_B"]}
+    edges = groups[(("CLK", False), ("D", False), ("Q", False))]
+    rise, fall = edges["rise_power"][DATASHEET_POINT[0]], edges["fall_power"][DATASHEET_POINT[0]]
+    assert rise < 0 < fall, "the edges must differ in sign here for a swap to show"
+    assert rise == pytest.approx(-VDD * figure("rising") * 1e12, rel=0.02)
+    assert fall == pytest.approx(-VDD * figure("falling") * 1e12, rel=0.02)
+    assert abs(-VDD * figure("soon") * 1e12 - rise) > 0.03 * abs(rise), "a rise soon after a clear must fall outside the tolerance"

@@ -19,7 +19,6 @@ OUTPUTS = ("Q", "Q_N")
 SETTLE = 1.0           # ns after a ramp that moves the outputs, at the least load
 SETTLE_PER_PF = 45.0   # ns more per pF of load
 QUIET = 1.0            # ns after a ramp that moves no output
-WINDOWS = 4
 STEP_LOAD = 0.02       # pF, past which the step limit grows with the load
 WHEN = {"CLK": ("D", "Q"), "D": ("CLK",), "RESET_B": ("CLK", "D", "Q")}   # the pins of an input energy's when
 LEAKAGE_PINS = ("CLK", "D", "RESET_B", "Q")
@@ -27,26 +26,26 @@ LEAKAGE_PINS = ("CLK", "D", "RESET_B", "Q")
 
 @dataclasses.dataclass(frozen=True)
 class Instance:
-    """One flip-flop in the transient deck: its pins' levels and stored bit at the start, and the input that
-    switches at the start of each window."""
+    """One flip-flop in a transient deck: its pins' levels and stored bit before its one input edge."""
     index: int
     name: str
-    held: tuple         # ((pin, level), ...)
+    levels: tuple       # ((pin, level), ...)
     stored: bool
-    edges: tuple
+    pin: str
 
     def describe(self):
         return f"{CELL} {self.name}"
 
     def states(self):
-        """(pin levels, stored bit) before the first window and after each."""
-        pins, stored = dict(self.held), self.stored
-        found = [(dict(pins), stored)]
-        for pin in self.edges:
-            pins[pin] = not pins[pin]
-            stored = next_bit(pins, stored, pin)
-            found.append((dict(pins), stored))
-        return found
+        """(pin levels, stored bit) before the edge and after it."""
+        before = dict(self.levels)
+        after = before | {self.pin: not before[self.pin]}
+        return (before, self.stored), (after, next_bit(after, self.stored, self.pin))
+
+    def moves(self):
+        """Whether the edge moves the outputs."""
+        (_, before), (_, after) = self.states()
+        return before != after
 
 
 def next_bit(pins, stored, moved):
@@ -61,19 +60,37 @@ def output_level(output, stored):
     return stored if output == "Q" else not stored
 
 
-# the first window moves the outputs, the later ones give the input energies
-INSTANCES = (
-    Instance(0, "CLK to Q and Q_N capturing 1", (("CLK", False), ("D", True), ("RESET_B", True)), False, ("CLK", "CLK", "CLK", "D")),
-    Instance(1, "CLK to Q and Q_N capturing 0", (("CLK", False), ("D", False), ("RESET_B", True)), True, ("CLK", "CLK", "CLK", "D")),
-    Instance(2, "RESET_B to Q and Q_N clearing with CLK=0, D=0", (("CLK", False), ("D", False), ("RESET_B", True)), True,
-             ("RESET_B", "RESET_B", "D", "RESET_B")),
-    Instance(3, "RESET_B to Q and Q_N clearing with CLK=0, D=1", (("CLK", False), ("D", True), ("RESET_B", True)), True,
-             ("RESET_B", "RESET_B", "D", "RESET_B")),
-    Instance(4, "RESET_B to Q and Q_N clearing with CLK=1, D=0", (("CLK", True), ("D", False), ("RESET_B", True)), True,
-             ("RESET_B", "RESET_B", "RESET_B")),
-    Instance(5, "RESET_B to Q and Q_N clearing with CLK=1, D=1", (("CLK", True), ("D", True), ("RESET_B", True)), True,
-             ("RESET_B", "RESET_B", "RESET_B")),
+def pin_levels(clock, data, reset):
+    return (("CLK", bool(clock)), ("D", bool(data)), ("RESET_B", bool(reset)))
+
+
+# edges that move both outputs, for the arcs
+ARCS = (
+    Instance(0, "CLK to Q and Q_N capturing 1", pin_levels(0, 1, 1), False, "CLK"),
+    Instance(1, "CLK to Q and Q_N capturing 0", pin_levels(0, 0, 1), True, "CLK"),
+    Instance(2, "RESET_B to Q and Q_N clearing with CLK=0, D=0", pin_levels(0, 0, 1), True, "RESET_B"),
+    Instance(3, "RESET_B to Q and Q_N clearing with CLK=0, D=1", pin_levels(0, 1, 1), True, "RESET_B"),
+    Instance(4, "RESET_B to Q and Q_N clearing with CLK=1, D=0", pin_levels(1, 0, 1), True, "RESET_B"),
+    Instance(5, "RESET_B to Q and Q_N clearing with CLK=1, D=1", pin_levels(1, 1, 1), True, "RESET_B"),
 )
+
+# edges that move no output, for the input energies: (input, CLK, D, RESET_B, stored bit) before the edge
+HELD_EDGES = (
+    ("CLK", 0, 1, 1, 1), ("CLK", 1, 1, 1, 1), ("CLK", 0, 0, 1, 0), ("CLK", 1, 0, 1, 0),
+    ("D", 1, 0, 1, 0), ("D", 1, 1, 1, 1), ("D", 0, 0, 1, 0), ("D", 0, 1, 1, 0),
+    *(("RESET_B", clock, data, reset, 0) for clock in (0, 1) for data in (0, 1) for reset in (0, 1)),
+)
+
+
+def held_instance(index, pin, clock, data, reset, stored):
+    levels = pin_levels(clock, data, reset)
+    others = ", ".join(f"{other}={int(high)}" for other, high in levels if other != pin)
+    edge = "falling" if dict(levels)[pin] else "rising"
+    return Instance(index, f"{pin} {edge} with {others}, Q={stored} (outputs held)", levels, bool(stored), pin)
+
+
+HELD = tuple(held_instance(len(ARCS) + number, *edge) for number, edge in enumerate(HELD_EDGES))
+INSTANCES = ARCS + HELD
 
 # RESET_B low forces the stored bit to 0, so 12 of the 16 levels of the four are states
 LEAKAGE_STATES = [dict(zip(LEAKAGE_PINS, levels)) for levels in itertools.product((False, True), repeat=len(LEAKAGE_PINS))
@@ -84,22 +101,23 @@ LEAKAGE_STATES = [dict(zip(LEAKAGE_PINS, levels)) for levels in itertools.produc
 class Session:
     """What parse needs of one ngspice session: its corner, instances, leakage states and figures."""
     corner: spice.Corner
-    slots: tuple        # the instances, by which characterize.where names a figure
+    slots: tuple        # every instance, by which characterize.where names a figure
     leakage: dict
     expected: list
     text: str
     grid: tuple = ()
+    instances: tuple = ()
 
 
-def timing(point):
-    """(window bounds, windows simulated) in ns at one table point. The bounds are the start of each window
-    and the end of the last. The windows after the first, where no output moves, are simulated only at the
-    datasheet load, where the input energies and capacitances are taken."""
-    ramp = SLEWS[point[0]] / (SLEW_HIGH - SLEW_LOW)
-    bounds = [START, START + ramp + SETTLE + SETTLE_PER_PF * LOADS[point[1]]]
-    for _ in range(WINDOWS - 1):
-        bounds.append(bounds[-1] + ramp + QUIET)
-    return bounds, (WINDOWS if point[1] == DATASHEET_POINT[1] else 1)
+def ramp_of(point):
+    return SLEWS[point[0]] / (SLEW_HIGH - SLEW_LOW)
+
+
+def timing(point, instance):
+    """(start, end) in ns of an instance's window at one table point. An edge that moves the outputs waits
+    for them to settle, which takes longer at a greater load."""
+    after = SETTLE + SETTLE_PER_PF * LOADS[point[1]] if instance.moves() else QUIET
+    return START, START + ramp_of(point) + after
 
 
 def step_limit(point):
@@ -113,21 +131,16 @@ def transient(point, end):
     """Control lines of one transient that runs to end and a little past it. The run ends on a stop condition,
     with its stop time beyond reach, because ngspice can be left a last step too small to take on its way
     to a stop time and abort with 'timestep too small'."""
-    ramp = SLEWS[point[0]] / (SLEW_HIGH - SLEW_LOW)
-    return [f"stop when time > {end + TAIL:g}n", f"tran {ramp / 20:g}n {2 * (end + TAIL):g}n 0 {step_limit(point):g}n"]
+    return [f"stop when time > {end + TAIL:g}n", f"tran {ramp_of(point) / 20:g}n {2 * (end + TAIL):g}n 0 {step_limit(point):g}n"]
 
 
-def waveform(instance, pin, point, vdd):
-    """The PWL corners of an input at one point, or None where the input never moves."""
-    levels = [state[0][pin] for state in instance.states()]
-    if len(set(levels)) == 1:
-        return None
-    bounds, _ = timing(point)
-    ramp = SLEWS[point[0]] / (SLEW_HIGH - SLEW_LOW)
-    found = [(0.0, levels[0])]
-    for window, moved in enumerate(instance.edges, 1):
-        if moved == pin:
-            found += [(bounds[window - 1], levels[window - 1]), (bounds[window - 1] + ramp, levels[window])]
+def waveform(instance, point, vdd):
+    """The PWL corners of the input that moves, at one point. The end of the window is a corner too, so that
+    it is a time point of the transient and the supply's integral ends on it rather than a step short."""
+    (before, _), (after, _) = instance.states()
+    start, stop = timing(point, instance)
+    found = [(0.0, before[instance.pin]), (start, before[instance.pin]), (start + ramp_of(point), after[instance.pin]),
+             (stop, after[instance.pin])]
     return " ".join(f"{when:.6g}n {vdd if high else 0:g}" for when, high in found)
 
 
@@ -156,10 +169,12 @@ def output_node(prefix, output):
 
 def measures(instance, point, vdd):
     """Control lines that measure one instance at one point, and the names of the figures they print."""
-    bounds, count = timing(point)
+    start, stop = timing(point, instance)
     prefix = f"s{instance.index}"
-    states = instance.states()
+    pin = instance.pin
+    (_, before), (pins_after, after) = instance.states()
     half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    edge_in = "rise" if pins_after[pin] else "fall"
     lines, names = [], []
 
     def add(name, text):
@@ -168,62 +183,65 @@ def measures(instance, point, vdd):
         names.append(full)
 
     for output in OUTPUTS:
-        add(f"{output.lower()}_start", f"find {output_node(prefix, output)} at={bounds[0]:g}n")
-    for window in range(1, min(count, len(instance.edges)) + 1):
-        pin = instance.edges[window - 1]
-        start, stop = bounds[window - 1], bounds[window]
-        edge_in = "rise" if states[window][0][pin] else "fall"
-        for output in OUTPUTS:
-            out = output_node(prefix, output)
-            before, after = (output_level(output, state[1]) for state in states[window - 1:window + 1])
-            if before != after:
-                edge_out = "rise" if after else "fall"
-                begin, finish = (low, high) if after else (high, low)
-                add(f"{output.lower()}_delay{window}", f"trig v({characterize.node(prefix, pin)}) val={half:g} td={start:g}n "
-                    f"{edge_in}=1 targ {out} val={half:g} td={start:g}n {edge_out}=1")
-                add(f"{output.lower()}_slew{window}", f"trig {out} val={begin:g} td={start:g}n {edge_out}=1 "
-                    f"targ {out} val={finish:g} td={start:g}n {edge_out}=1")
-            add(f"{output.lower()}_end{window}", f"find {out} at={stop:g}n")
-        add(f"supply{window}", f"integ i(v{prefix}_vdd) from={start:g}n to={stop:g}n")
-        add(f"input{window}", f"integ i(v{prefix}_{pin.lower()}) from={start:g}n to={stop:g}n")
+        out = output_node(prefix, output)
+        add(f"{output.lower()}_start", f"find {out} at={start:g}n")
+        if output_level(output, before) != output_level(output, after):
+            edge_out = "rise" if output_level(output, after) else "fall"
+            begin, finish = (low, high) if edge_out == "rise" else (high, low)
+            add(f"{output.lower()}_delay", f"trig v({characterize.node(prefix, pin)}) val={half:g} td={start:g}n "
+                f"{edge_in}=1 targ {out} val={half:g} td={start:g}n {edge_out}=1")
+            add(f"{output.lower()}_slew", f"trig {out} val={begin:g} td={start:g}n {edge_out}=1 "
+                f"targ {out} val={finish:g} td={start:g}n {edge_out}=1")
+        add(f"{output.lower()}_end", f"find {out} at={stop:g}n")
+    add("supply", f"integ i(v{prefix}_vdd) from={start:g}n to={stop:g}n")
+    add("input", f"integ i(v{prefix}_{pin.lower()}) from={start:g}n to={stop:g}n")
     return lines, names
 
 
-def arcs_deck(corner, extracted=spice.EXTRACTED, grid=None):
-    """The transient session: every instance at every table point of grid, by default the whole table."""
-    grid = tuple(grid or points())
+def deck(corner, title, instances, grid, extracted=spice.EXTRACTED):
+    """A transient session: every instance at every table point of grid, each started from the operating
+    point of its state before the edge, on the stored bit that its nodesets give it."""
     ports = cell_ports(extracted)
     first = grid[0]
-    lines = [f"voles_hv {CELL} arcs at {corner.name}", *spice.header(corner, [CELL], extracted), f".param load={LOADS[first[1]]}p"]
-    for instance in INSTANCES:
+    lines = [f"voles_hv {CELL} {title} at {corner.name}", *spice.header(corner, [CELL], extracted), f".param load={LOADS[first[1]]}p"]
+    for instance in instances:
         prefix = f"s{instance.index}"
-        sources = {}
-        for pin in INPUTS:
-            found = waveform(instance, pin, first, corner.vdd)
-            sources[pin] = f"pwl({found})" if found else level(dict(instance.held)[pin])
+        sources = {pin: level(high) for pin, high in instance.levels}
+        sources[instance.pin] = f"pwl({waveform(instance, first, corner.vdd)})"
         lines.append(f"* {instance.describe()}")
         lines += characterize.instance(prefix, CELL, ports, sources)
-        lines.append(nodesets(prefix, dict(instance.held), instance.stored, corner.vdd))
+        lines.append(nodesets(prefix, dict(instance.levels), instance.stored, corner.vdd))
 
     # alter in place of alterparam and reset, which would read the kit's model files again at every point
     control, expected = [".control"], []
     for point in grid:
-        bounds, count = timing(point)
         control.append(f"* slew {SLEWS[point[0]]} ns, load {LOADS[point[1]]} pF")
-        for instance in INSTANCES:
+        for instance in instances:
             prefix = f"s{instance.index}"
-            control += [f"alter @v{prefix}_{pin.lower()}[pwl] = [ {found} ]" for pin in INPUTS
-                        if (found := waveform(instance, pin, point, corner.vdd))]
+            control.append(f"alter @v{prefix}_{instance.pin.lower()}[pwl] = [ {waveform(instance, point, corner.vdd)} ]")
             control += [f"alter c{prefix}_{output.lower()} = {LOADS[point[1]]:g}p" for output in OUTPUTS]
-        control += [f'echo "{PREFIX} point = {point[0]}{point[1]}"', *transient(point, bounds[count])]
-        for instance in INSTANCES:
+        end = max(timing(point, instance)[1] for instance in instances)
+        control += [f'echo "{PREFIX} point = {point[0]}{point[1]}"', *transient(point, end)]
+        for instance in instances:
             instance_lines, instance_names = measures(instance, point, corner.vdd)
             control += instance_lines
             control += [f'echo "{PREFIX} {name} = $&{name}"' for name in instance_names]
             expected += instance_names
         control += ["delete all", "destroy all"]
     control += [".endc", ".end"]
-    return Session(corner, INSTANCES, {}, expected, "\n".join(lines + control) + "\n", grid)
+    return Session(corner, INSTANCES, {}, expected, "\n".join(lines + control) + "\n", tuple(grid), tuple(instances))
+
+
+def arcs_deck(corner, extracted=spice.EXTRACTED, grid=None):
+    """The edges that move the outputs, by default over the whole table."""
+    return deck(corner, "arcs", ARCS, tuple(grid or points()), extracted)
+
+
+def held_deck(corner, extracted=spice.EXTRACTED, slews=None):
+    """The edges that move no output, at the datasheet load and by default at every input transition. They
+    have a session of their own, so that the arcs' 49 transients carry none of their instances."""
+    slews = range(len(SLEWS)) if slews is None else slews
+    return deck(corner, "held edges", HELD, tuple((slew, DATASHEET_POINT[1]) for slew in slews), extracted)
 
 
 def leakage_number(state):
@@ -271,38 +289,38 @@ def leakage_of(session, figures):
     return found
 
 
-def tables(session, figures, leakage):
-    """(arcs, pin capacitances, input energies) from the transient figures, each arc the worst of its instances."""
-    corner, vdd = session.corner, session.corner.vdd
+def tables(sessions, figures, leakage):
+    """(arcs, pin capacitances, input energies) from the figures of the transient sessions, each arc the worst
+    of its instances."""
+    corner, vdd = sessions[0].corner, sessions[0].corner.vdd
     mean_leakage = sum(power for _, power in leakage) / len(leakage)
-    arcs, pins, energies = {}, {pin: {"rise_capacitance": 0.0, "fall_capacitance": 0.0} for pin in INPUTS}, {}
-    for point in session.grid:
-        bounds, count = timing(point)
-        for instance in INSTANCES:
-            name = lambda figure: figure_name(point, instance, figure)
-            states = instance.states()
-            for output in OUTPUTS:
-                at_rail(corner, characterize.where(session, name(f"{output.lower()}_start")),
-                        figures[name(f"{output.lower()}_start")], output_level(output, states[0][1]))
-            for window in range(1, min(count, len(instance.edges)) + 1):
-                pin = instance.edges[window - 1]
-                (pins_before, before), (pins_after, after) = states[window - 1], states[window]
+    arcs, pins, energies, rows = {}, {pin: {"rise_capacitance": 0.0, "fall_capacitance": 0.0} for pin in INPUTS}, {}, set()
+    for session in sessions:
+        for point in session.grid:
+            for instance in session.instances:
+                name = lambda figure: figure_name(point, instance, figure)
+                start, stop = timing(point, instance)
+                pin = instance.pin
+                (pins_before, before), (pins_after, after) = instance.states()
                 edge_in = "rise" if pins_after[pin] else "fall"
                 rising = 0
                 for output in OUTPUTS:
+                    at_rail(corner, characterize.where(session, name(f"{output.lower()}_start")),
+                            figures[name(f"{output.lower()}_start")], output_level(output, before))
                     high = output_level(output, after)
-                    at_rail(corner, characterize.where(session, name(f"{output.lower()}_end{window}")),
-                            figures[name(f"{output.lower()}_end{window}")], high)
+                    at_rail(corner, characterize.where(session, name(f"{output.lower()}_end")),
+                            figures[name(f"{output.lower()}_end")], high)
                     rising += high and not output_level(output, before)
-                energy = -vdd * figures[name(f"supply{window}")] - mean_leakage * (bounds[window] - bounds[window - 1]) * 1e-9
+                energy = -vdd * figures[name("supply")] - mean_leakage * (stop - start) * 1e-9
                 energy -= rising * LOADS[point[1]] * 1e-12 * vdd ** 2
+
                 # both outputs move in one window, so each arc books half of its energy and a power tool
                 # that adds the two outputs counts it once
-                if before != after:
+                if instance.moves():
                     for output in OUTPUTS:
                         edge = "rise" if output_level(output, after) else "fall"
-                        values = {f"cell_{edge}": figures[name(f"{output.lower()}_delay{window}")] * 1e9,
-                                  f"{edge}_transition": figures[name(f"{output.lower()}_slew{window}")] * 1e9,
+                        values = {f"cell_{edge}": figures[name(f"{output.lower()}_delay")] * 1e9,
+                                  f"{edge}_transition": figures[name(f"{output.lower()}_slew")] * 1e9,
                                   f"{edge}_power": energy * 1e12 / len(OUTPUTS)}
                         arc = arcs.setdefault((pin, output), {})
                         for key, value in values.items():
@@ -312,17 +330,22 @@ def tables(session, figures, leakage):
                     when = tuple((other, before if other == "Q" else pins_before[other]) for other in WHEN[pin])
                     table = energies.setdefault(pin, {}).setdefault(when, {}).setdefault(f"{edge_in}_power", {})
                     table[point[0]] = max(table.get(point[0], energy * 1e12), energy * 1e12)
+                    rows.add(point[0])
+
                 if point == DATASHEET_POINT:
-                    charge = figures[name(f"input{window}")] / vdd * 1e12
+                    charge = figures[name("input")] / vdd * 1e12
                     farads = -charge if edge_in == "rise" else charge
                     if farads <= 0:
                         raise CharacterisationError(f"{corner.name}: {instance.describe()}: {pin} draws a charge of the wrong sign "
-                                                    f"in window {window} ({farads:.4g} pF)")
+                                                    f"({farads:.4g} pF)")
                     key = f"{edge_in}_capacitance"
                     pins[pin][key] = max(pins[pin][key], farads)
-    input_power, rows = {}, {point[0] for point in session.grid if point[1] == DATASHEET_POINT[1]}
-    for pin, groups in energies.items():
-        for when, edges in groups.items():
+
+    input_power = {}
+    for pin in INPUTS:
+        if pin not in energies:
+            raise CharacterisationError(f"{corner.name}: {CELL} {pin}: no input energy, because no held edge of it was simulated")
+        for when, edges in energies[pin].items():
             if sorted(edges) != ["fall_power", "rise_power"] or any(set(table) != rows for table in edges.values()):
                 raise CharacterisationError(f"{corner.name}: {CELL} {pin} when {when}: an input energy without both edges at every transition")
             input_power.setdefault(pin, []).append((dict(when), edges))
@@ -342,10 +365,12 @@ def characterise(corner, folder, extracted=spice.EXTRACTED, lef_folder=ROOT / "l
     folder = Path(folder) / corner.name
     still = leakage_deck(corner, extracted)
     leakage = leakage_of(still, characterize.parse(still, run(still, folder / f"{CELL}_leakage", "leakage")))
-    moving = arcs_deck(corner, extracted)
-    arcs, pins, input_power = tables(moving, characterize.parse(moving, run(moving, folder / f"{CELL}_arcs", "arcs")), leakage)
-    print(f"{corner.name}: {CELL}: 2 ngspice sessions, {len(moving.grid)} transients and {len(LEAKAGE_STATES)} operating points "
-          f"in {time.monotonic() - started:.0f} s")
+    figures, sessions = {}, (arcs_deck(corner, extracted), held_deck(corner, extracted))
+    for session, name in zip(sessions, ("arcs", "held")):
+        figures |= characterize.parse(session, run(session, folder / f"{CELL}_{name}", name))
+    arcs, pins, input_power = tables(sessions, figures, leakage)
+    print(f"{corner.name}: {CELL}: 3 ngspice sessions, {sum(len(session.grid) for session in sessions)} transients and "
+          f"{len(LEAKAGE_STATES)} operating points in {time.monotonic() - started:.0f} s")
     return {"slews": SLEWS, "loads": LOADS, "pins": pins, "arcs": arcs, "input_power": input_power, "leakage": leakage,
             "area": characterize.area(CELL, lef_folder)}
 
