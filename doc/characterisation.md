@@ -60,19 +60,19 @@ fast while the output is held, by up to 10.7 fJ a cycle of hv_aoi21_1's B1.
 
 ## Timed run
 
-The run below was made on 2026-12-20 from 18:33:57 to 18:47:16 UTC by `make views`, whose
+The run below was made on 2026-12-20 from 19:23:34 to 19:38:00 UTC by `make views`, whose
 `python -m voles.characterize` wrote the committed Liberty, on the netlists extracted from the cells of
 this commit. The machine is an x86_64 Intel Xeon host at 2.0 GHz with 8 cores, which other jobs shared,
-and ngspice-45. The whole `make views` took 13 min 37 s at 196% of a core by `/usr/bin/time`. Each corner
+and ngspice-45. The whole `make views` took 14 min 27 s at 199% of a core by `/usr/bin/time`. Each corner
 runs the shared deck and then the flip-flop's benches in series, and the times below are from the
 command's own lines and the times at which each session's deck and log were written.
 
-| corner | shared deck | flip-flop arcs and leakage | flip-flop constraints and widths | whole corner |
+| corner | shared deck | flip-flop arcs, held edges and leakage | flip-flop constraints and widths | whole corner |
 |---|---|---|---|---|
-| typ_3p30V_25C | 462 s | 107 s | 216 s | 783 s |
-| slow_3p00V_125C | 469 s | 110 s | 218 s | 797 s |
+| typ_3p30V_25C | 460 s | 139 s | 252 s | 852 s |
+| slow_3p00V_125C | 465 s | 138 s | 252 s | 855 s |
 
-Both corners ran at once in 13.3 min, against a CI budget of 20 min on 2 cores for characterisation.
+Both corners ran at once in 14.3 min, against a CI budget of 20 min on 2 cores for characterisation.
 
 The second instance of each held side state makes the shared deck dearer. Run side by side on the same
 host, the typical corner's deck took 479 s with 26 instances and 340 s with the 17 of the deck in which
@@ -85,30 +85,31 @@ written for it is noise (-5.9e-5 pW at the slow corner in the timed run).
 ## Flip-flop
 
 The delay arcs, pin capacitances, input energies and leakage of hv_dfrbp_1 are characterised by
-`voles.flop`, which `make lib` does not call yet. `python -m voles.flop` runs it alone at both corners,
-one after the other, and prints the figures at 75 ps and 10 fF. Its setup, hold, recovery, removal and
-pulse widths are not part of it. Each corner takes two ngspice sessions on one thread, a transient
-session over the whole table and an operating-point session for leakage, each in its own folder under
-`build/characterize/CORNER/`.
+`voles.flop`, which `make lib` runs in each corner's thread after the shared deck. `python -m voles.flop`
+runs it alone at both corners, one after the other, and prints the figures at 75 ps and 10 fF. Its
+setup, hold, recovery, removal and pulse widths are found by `voles.constraints` and are not part of it.
+Each corner takes three ngspice sessions on one thread, each in its own folder under
+`build/characterize/CORNER/`: a transient session over the whole table for the arcs, a transient
+session at 10 fF for the input edges that move no output, and an operating-point session for leakage.
 
-The transient session holds six instances of the flip-flop, each with its own supply and the table's
-load on both outputs. Each instance starts on a stored bit that nodesets on the inner nets s, sb, m and
-mb give it, and both outputs are checked at its first edge. One input switches at the start of each
-window. The first window moves the outputs and gives the arcs, and the later ones move no output and
-give the input energies, so they are simulated only at 10 fF.
+Every instance of the flip-flop has its own supply and the table's load on both outputs, and one of
+its inputs switches, at 0.2 ns. The transient starts from the DC operating point of the state
+before that edge, whose stored bit is set by nodesets on the inner nets s, sb, m and mb, and both
+outputs are checked at the edge. The arc session holds the six instances whose edge moves Q and Q_N.
 
-| instance | held | stored bit | first window | later windows |
-|---|---|---|---|---|
-| 0 | CLK = 0, D = 1, RESET_B = 1 | 0 | CLK rises, Q rises, Q_N falls | CLK falls, CLK rises, D falls |
-| 1 | CLK = 0, D = 0, RESET_B = 1 | 1 | CLK rises, Q falls, Q_N rises | CLK falls, CLK rises, D rises |
-| 2 | CLK = 0, D = 0, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises | RESET_B rises, D rises, RESET_B falls |
-| 3 | CLK = 0, D = 1, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises | RESET_B rises, D falls, RESET_B falls |
-| 4 | CLK = 1, D = 0, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises | RESET_B rises, RESET_B falls |
-| 5 | CLK = 1, D = 1, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises | RESET_B rises, RESET_B falls |
+| instance | before the edge | stored bit | edge |
+|---|---|---|---|
+| 0 | CLK = 0, D = 1, RESET_B = 1 | 0 | CLK rises, Q rises, Q_N falls |
+| 1 | CLK = 0, D = 0, RESET_B = 1 | 1 | CLK rises, Q falls, Q_N rises |
+| 2 | CLK = 0, D = 0, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises |
+| 3 | CLK = 0, D = 1, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises |
+| 4 | CLK = 1, D = 0, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises |
+| 5 | CLK = 1, D = 1, RESET_B = 1 | 1 | RESET_B falls, Q falls, Q_N rises |
 
-The first window lasts the input ramp, 1.0 ns and 45 ns per pF of load, and a later window the ramp and
-1.0 ns. Both outputs must end every window within 1% of their rails. In the timed run below they ended
-within 0.38% (slow corner, 160 fF) and within 0.003% at the typical corner.
+The window of an arc lasts the input ramp, 1.0 ns and 45 ns per pF of load, and that of a held edge the
+ramp and 1.0 ns. The end of each window is a corner of the input's waveform, so that it is a time point.
+Both outputs must start and end every window within 1% of their rails. In the timed run below they
+ended within 0.37% (slow corner, 160 fF) and within 0.003% at the typical corner.
 
 The step limit is 10 ps up to 20 fF and grows with the load beyond it, to 40 ps at 80 fF and 160 fF.
 Against a 2.5 ps limit, at six points between 40 fF and 160 fF, it moves no delay, transition or energy
@@ -127,36 +128,56 @@ energy drawn from VDD over its window, less the mean leakage over the window and
 output that rises. Q and Q_N move in the same window, so the arcs to Q and to Q_N each hold half of
 that window's energy, and a power tool that adds the two outputs counts it once.
 
-Each input energy is taken where the input's edge moves no output, against the input's own transition
-at 10 fF. These windows follow the instance's previous edge by the ramp and 1.0 ns, so unlike the held
-inputs of the shared deck they do not start from an operating point.
+### Held edges
 
-| pin | when | rising edge | falling edge |
+The held session holds 16 instances, one for each input edge that leaves Q and Q_N where they are, and
+runs at the seven input transitions at 10 fF. As with the held inputs of the shared deck, each edge
+starts from the operating point of the state before it, which is what an edge of an input that toggles
+rarely costs. The energy of an edge is the energy drawn from VDD over its window, less the mean leakage
+over the window, against the input's own transition.
+
+| pin | when | state before the rising edge | state before the falling edge |
 |---|---|---|---|
-| CLK | D & Q | instance 0, third window | instance 0, second window |
-| CLK | !D & !Q | instance 1, third window | instance 1, second window |
-| D | CLK | instance 1, fourth window | instance 0, fourth window |
-| D | !CLK | instance 2, third window | instance 3, third window |
-| RESET_B | each level of CLK and D, with !Q | instances 2 to 5, second window | instances 2 to 5, last window |
+| CLK | D & Q | CLK = 0, D = 1, stored 1 | CLK = 1, D = 1, stored 1 |
+| CLK | !D & !Q | CLK = 0, D = 0, stored 0 | CLK = 1, D = 0, stored 0 |
+| D | CLK | CLK = 1, D = 0, stored 0 | CLK = 1, D = 1, stored 1 |
+| D | !CLK | CLK = 0, D = 0, stored 0 | CLK = 0, D = 1, stored 0 |
+| RESET_B | each level of CLK and D, with !Q | RESET_B = 0, stored 0 | RESET_B = 1, stored 0 |
+
+RESET_B is high wherever the table does not give it. With RESET_B and D low, the net x1 between the D
+and RESET_B NMOS of the input NAND floats. When RESET_B rises, x1 is joined to n1 and charged from VDD,
+so a rise from the operating point, where leakage has pulled x1 low, draws more from VDD than one that
+follows a clear closely, which leaves x1 near a threshold below VDD. The deck of
+test_held_reset_energy_against_a_deck_of_its_own in tests/test_flop.py shows this at the typical corner
+with 75 ps ramps and 10 fF. From the operating point x1 is at 0.06 V and the rise returns 67.89 fJ to
+VDD, against 67.35 fJ in the Liberty. At the end of a clear's window (1.575 ns after the clear began) x1
+is at 1.72 V and the rise returns 71.05 fJ. The test holds both levels of x1, both edges against the
+characteriser's figures within 2% and the rise after a clear outside 3%. The Liberty of the parent commit,
+whose held windows followed the instance's previous edge by the ramp and 1.0 ns, gave 70.67 fJ.
 
 The capacitance of a pin is the greatest charge that it draws over any of its windows at 75 ps and
-10 fF, divided by VDD. Leakage is taken in 12 states, the 8 of CLK, D and the stored bit with RESET_B
-high and the 4 of CLK and D with RESET_B low, where the bit is 0. The operating-point session holds one
-instance a state, each with its nodesets, and a state whose Q or Q_N is not within 1% of its rail stops
-the run.
+10 fF, divided by VDD, so D, the falling CLK and the rising RESET_B take theirs from held edges alone.
+Leakage is taken in 12 states, the 8 of CLK, D and the stored bit with RESET_B high and the 4 of CLK and
+D with RESET_B low, where the bit is 0. The operating-point session holds one instance a state, each
+with its nodesets, and a state whose Q or Q_N is not within 1% of its rail stops the run.
 
 ### Timed run
 
-The run below was made on 2026-12-20 from 14:56:54 to 15:00:36 UTC with
+The run below was made on 2026-12-20 from 19:43:01 to 19:48:38 UTC with
 `/usr/bin/time .venv/bin/python -m voles.flop --folder build/flop_run`, on the netlists extracted from
 the cells of this commit and the code of its parent. The machine is an x86_64 Intel Xeon host at 2.0 GHz
-with 8 cores, which other jobs shared (load average 2.8 to 3.7), and ngspice-45. The process was busy
-for 220 s of its 221 s.
+with 8 cores, which other jobs shared (load average 1.7 to 2.1), and ngspice-45. The process was busy
+for 337 s of its 337 s. The session times are the times at which each session's deck and log were
+written.
 
-| corner | sessions | transients | operating points | seconds |
+| corner | arc session | held session | operating points | whole corner |
 |---|---|---|---|---|
-| typ_3p30V_25C | 2 | 49 | 12 | 122 |
-| slow_3p00V_125C | 2 | 49 | 12 | 98 |
+| typ_3p30V_25C | 112 s, 49 transients | 63 s, 7 transients | 3 s, 12 states | 177 s |
+| slow_3p00V_125C | 103 s, 49 transients | 52 s, 7 transients | 2 s, 12 states | 157 s |
+
+Run side by side on the same host from 19:40:20 to 19:42:49 UTC, the typical corner took 131 s with the
+benches of the parent commit, in which the six arc instances went on to the held edges at 10 fF, and
+147 s with these.
 
 Figures at 75 ps and 10 fF, from that run:
 
@@ -170,7 +191,15 @@ Figures at 75 ps and 10 fF, from that run:
 | RESET_B to Q_N, rise and transition (ps) | 520.4, 118.0 | 808.9, 186.9 |
 | energy of Q rising and Q falling from CLK (fJ) | 321.6, 346.3 | 258.9, 279.4 |
 | energy of the clear from RESET_B (fJ) | 451.8 | 362.1 |
-| CLK capacitance, rise and fall (fF) | 4.27, 4.23 | 4.09, 4.05 |
-| D capacitance, rise and fall (fF) | 4.44, 4.44 | 4.28, 4.25 |
-| RESET_B capacitance, rise and fall (fF) | 15.49, 15.63 | 14.94, 15.11 |
+| CLK capacitance, rise and fall (fF) | 4.25, 4.27 | 4.07, 4.09 |
+| D capacitance, rise and fall (fF) | 4.42, 4.44 | 4.27, 4.25 |
+| RESET_B capacitance, rise and fall (fF) | 15.48, 15.63 | 14.97, 15.11 |
+| CLK held energy with D & Q, rise and fall (fJ) | 144.14, 176.53 | 118.18, 141.91 |
+| CLK held energy with !D & !Q, rise and fall (fJ) | 151.98, 170.82 | 124.26, 137.35 |
+| D held energy with CLK, rise and fall (fJ) | 5.36, 66.50 | 4.78, 53.20 |
+| D held energy with !CLK, rise and fall (fJ) | 122.49, 184.64 | 98.83, 147.87 |
+| RESET_B held energy with !CLK & !D, rise and fall (fJ) | -67.35, 71.57 | -53.99, 57.54 |
+| RESET_B held energy with !CLK & D, rise and fall (fJ) | 82.31, 233.96 | 66.69, 186.18 |
+| RESET_B held energy with CLK & !D, rise and fall (fJ) | -72.37, 76.56 | -58.13, 61.67 |
+| RESET_B held energy with CLK & D, rise and fall (fJ) | -49.43, 103.77 | -39.96, 83.76 |
 | leakage over the 12 states (pW) | 2.91 to 5.43 | 352 to 677 |
