@@ -155,8 +155,11 @@ given for every input state. The Verilog path delays are the cell_rise and cell_
 
 The flip-flop hv_dfrbp_1 has benches of its own, run in the same corner's thread after the shared deck.
 `voles/flop.py` takes its arcs from CLK and RESET_B on the same 7 by 7 grid, its pin capacitances, the
-energy of every edge and its leakage in 12 states from DC operating points, whose stored bit is set by
-nodesets on the inner nets. Q and Q_N move together, so each books half of the window's energy.
+energy of every edge and its leakage in 12 states. Every input edge has an instance of its own that
+starts from the DC operating point of the state before it, whose stored bit is set by nodesets on the
+inner nets, so an edge that leaves Q and Q_N where they are costs what it does for an input that
+toggles rarely, as in the shared deck. Those edges are simulated at 10 fF only, in a session of their
+own. Q and Q_N move together, so each books half of the window's energy.
 `voles/constraints.py` finds setup and hold of D and recovery and removal of RESET_B against the rising
 CLK, in 3 by 3 tables of 75 ps, 0.3 ns and 1.2 ns on both pins, by a 6-step bisection seeded from the
 neighbouring point, and the least pulse widths of CLK high, CLK low and RESET_B low at 75 ps. A setup,
