@@ -34,7 +34,7 @@ The 20 hv_dfrbp_1 (the two-flop synchronisers of HS_IN and LS_IN, and the STATUS
 
 | corner | worst setup slack (ns) | path | worst hold slack (ns) | path | CLK high, low (ns) | highest clock rate (MHz) |
 |---|---|---|---|---|---|---|
-| typ_3p30V_25C | 9.155 | _76_ to _60_ | 0.442 | _62_ to _70_ | 0.219, 0.263 | 1183 |
+| typ_3p30V_25C | 9.155 | _76_ to _60_ | 0.442 | _62_ to _70_ | 0.219, 0.263 | 1184 |
 | slow_3p00V_125C | 8.659 | _76_ to _60_ | 0.689 | _62_ to _70_ | 0.334, 0.431 | 746 |
 
-Run: `make block` on 2026-12-20 15:47 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest b5d44b264021 (netlist, parasitics and both Liberty files).
+Run: `make block` on 2026-12-20 20:27 UTC, OpenROAD 26Q2 and OpenSTA 3.1.0, inputs digest ea7814670f7b (netlist, parasitics and both Liberty files).
