@@ -34,27 +34,18 @@ def test_extracted_units():
     assert devices.faults(text, "probe") == []
 
 
-@pytest.mark.parametrize("change, words", [
-    (("sg13_hv_nmos", "sg13_lv_nmos"), "sg13_lv_nmos"),
-    (("sg13_hv_pmos", "nokit_pmos"), "nokit_pmos"),
-    (("l=450.00n", "l=500.00n"), "l = 0.5 um"),
-    (("l=450.00n", "l=455.00n"), "l = 0.455 um"),
-    (("l=400.00n", "l=395.00n"), "l = 0.395 um"),
-    ((" l=450.00n", ""), "no length"),
-    (("l=450.00n", "l=long"), "not a length"),
-    (("MN0 Y A VSS VSS", "MN0 Y"), "too few nodes"),
-])
-def test_fault(change, words):
-    found = devices.faults(GOOD.replace(*change), "probe")
-    assert len(found) == 1 and words in found[0]
-
-
 def test_missing_or_empty():
     assert devices.check(ROOT / "build" / "extracted" / "no_such_cell.spice")
     assert devices.faults("", "empty") == ["empty: no subcircuit"]
 
 
 @pytest.mark.parametrize("change, message", [
+    (("sg13_hv_nmos", "sg13_lv_nmos"), "probe:2: MN0 is sg13_lv_nmos, not sg13_hv_nmos or sg13_hv_pmos"),
+    (("l=450.00n", "l=500.00n"), "probe:2: MN0 has l = 0.5 um, not 0.45 um"),
+    (("l=450.00n", "l=455.00n"), "probe:2: MN0 has l = 0.455 um, not 0.45 um"),
+    ((" l=450.00n", ""), "probe:2: MN0 has no length"),
+    (("l=450.00n", "l=long"), "probe:2: MN0: 'long' is not a length"),
+    (("MN0 Y A VSS VSS", "MN0 Y"), "probe:2: MN0 has too few nodes to be a MOSFET"),
     (("sg13_hv_pmos", "nokit_pmos"), "probe:3: MP0 is nokit_pmos, not sg13_hv_nmos or sg13_hv_pmos"),
     (("l=400.00n", "l=395.00n"), "probe:3: MP0 has l = 0.395 um, not 0.4 um"),
     ((" l=400.00n", ""), "probe:3: MP0 has no length"),
