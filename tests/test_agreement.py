@@ -1,6 +1,7 @@
 """The switch-level evaluator, the expression and the Icarus model agree on every cell."""
 
 import re
+import subprocess
 
 import pytest
 
@@ -97,6 +98,49 @@ def test_flop_sequence_agrees(tmp_path):
             wrong.append(f"step {number} ({step.name}): expected Q, Q_N {wanted}, switch {outputs}, "
                          f"icarus {(levels[FLOP.q], levels[FLOP.q_n])}")
     assert not wrong, "\n".join(wrong)
+
+
+# RESET_B low as simulation starts, before any CLK edge: held by hv_tie_1, declared low, or from an
+# hv_inv_1 whose input is declared high and later released
+
+CLEARED, CAPTURED = ("0", "1"), ("1", "0")
+RESET_FROM_START = {
+    "tie": [({"CLK": "0", "D": "1", "RESET_B": "0"}, CLEARED), ({"CLK": "1", "D": "1", "RESET_B": "0"}, CLEARED)],
+    "declared": [({"CLK": "0", "D": "1", "RESET_B": "0"}, CLEARED), ({"CLK": "0", "D": "1", "RESET_B": "1"}, CLEARED),
+                 ({"CLK": "1", "D": "1", "RESET_B": "1"}, CAPTURED)],
+}
+RESET_FROM_START["inverter"] = RESET_FROM_START["declared"]
+EDGE_ONLY = pytest.mark.xfail(strict=True, reason="listed miss project:case:hv_dfrbp_1_reset_low_from_start: "
+                              "the model clears on a falling edge of RESET_B, not on its level")
+
+
+def reset_case(bench, language, specify=False, marks=()):
+    flags = (language, "-gspecify") if specify else (language,)
+    return pytest.param(bench, flags, marks=marks, id="-".join([bench, *flags]))
+
+
+@pytest.mark.parametrize("bench, flags", [
+    reset_case("tie", "-g2005", marks=EDGE_ONLY), reset_case("tie", "-g2005", True, EDGE_ONLY),
+    reset_case("tie", "-g2012", marks=EDGE_ONLY), reset_case("tie", "-g2012", True, EDGE_ONLY),
+    reset_case("declared", "-g2005"), reset_case("declared", "-g2005", True),
+    reset_case("declared", "-g2012", marks=EDGE_ONLY), reset_case("declared", "-g2012", True, EDGE_ONLY),
+    reset_case("inverter", "-g2005"), reset_case("inverter", "-g2005", True),
+    reset_case("inverter", "-g2012", marks=EDGE_ONLY), reset_case("inverter", "-g2012", True),
+])
+def test_flop_cleared_by_reset_low_from_start(tmp_path, bench, flags):
+    vectors, wanted = zip(*RESET_FROM_START[bench])
+    netlist = switch.read_cdl((ROOT / "cells" / "hv_dfrbp_1.cdl").read_text(), "hv_dfrbp_1")
+    found = [(values[FLOP.q], values[FLOP.q_n]) for values in switch.evaluate_sequence(netlist, vectors)]
+
+    source = ROOT / "tests" / "cases" / "verilog" / f"reset_low_from_start_{bench}.v"
+    models = [ROOT / "verilog" / f"{name}.v" for name in ("hv_dfrbp_1", "hv_tie_1", "hv_inv_1")]
+    subprocess.run(["iverilog", *flags, "-s", agreement.BENCH, "-o", str(tmp_path / "bench.vvp"), str(source), *map(str, models)],
+                   check=True, capture_output=True, text=True, timeout=60)
+    printed = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], check=True, capture_output=True, text=True, timeout=60)
+    simulated = [(levels[FLOP.q], levels[FLOP.q_n]) for levels in agreement.parse(printed.stdout, [FLOP.q, FLOP.q_n], len(vectors), "step")]
+
+    assert found == list(wanted), f"switch {found}"
+    assert simulated == list(wanted), f"icarus {simulated} with {' '.join(flags)}"
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -1,0 +1,14 @@
+`timescale 1ns/100fs
+module voles_bench;
+  reg CLK = 1'b0, D = 1'b1, A = 1'b1;
+  wire RESET_B, Q, Q_N;
+  hv_inv_1 inverter (.A(A), .Y(RESET_B));
+  hv_dfrbp_1 flop (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
+  initial begin
+    #2 $display("step 0 %b %b", Q, Q_N);
+    A = 1'b0;
+    #2 $display("step 1 %b %b", Q, Q_N);
+    CLK = 1'b1;
+    #2 $display("step 2 %b %b", Q, Q_N);
+  end
+endmodule
