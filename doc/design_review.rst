@@ -493,3 +493,22 @@ plan, after the first release. Only the findings that work has started on stand 
        its LEF and signoff's drc, lvs, abutment and lef items, with no Liberty. tests/test_cli.py: every
        refusal in one run with nothing written, an unlisted cell refused, a new cell extracted against its
        built schematic, and the macro of each GDS rule.
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The flip-flop's model cleared only on a falling RESET_B edge, so RESET_B low from time zero
+       (hv_tie_1, or a reg declared low under -g2012) left Q and Q_N x.
+     - minor
+     - A sequential UDP clears on the level.
+     - tests/test_agreement.py: test_flop_cleared_by_reset_low_from_start.

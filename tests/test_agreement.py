@@ -110,24 +110,13 @@ RESET_FROM_START = {
                  ({"CLK": "1", "D": "1", "RESET_B": "1"}, CAPTURED)],
 }
 RESET_FROM_START["inverter"] = RESET_FROM_START["declared"]
-EDGE_ONLY = pytest.mark.xfail(strict=True, reason="listed miss project:case:hv_dfrbp_1_reset_low_from_start: "
-                              "the model clears on a falling edge of RESET_B, not on its level")
 
 
-def reset_case(bench, language, specify=False, marks=()):
-    flags = (language, "-gspecify") if specify else (language,)
-    return pytest.param(bench, flags, marks=marks, id="-".join([bench, *flags]))
-
-
-@pytest.mark.parametrize("bench, flags", [
-    reset_case("tie", "-g2005", marks=EDGE_ONLY), reset_case("tie", "-g2005", True, EDGE_ONLY),
-    reset_case("tie", "-g2012", marks=EDGE_ONLY), reset_case("tie", "-g2012", True, EDGE_ONLY),
-    reset_case("declared", "-g2005"), reset_case("declared", "-g2005", True),
-    reset_case("declared", "-g2012", marks=EDGE_ONLY), reset_case("declared", "-g2012", True, EDGE_ONLY),
-    reset_case("inverter", "-g2005"), reset_case("inverter", "-g2005", True),
-    reset_case("inverter", "-g2012", marks=EDGE_ONLY), reset_case("inverter", "-g2012", True),
-])
-def test_flop_cleared_by_reset_low_from_start(tmp_path, bench, flags):
+@pytest.mark.parametrize("specify", [(), ("-gspecify",)], ids=["plain", "specify"])
+@pytest.mark.parametrize("language", ["-g2005", "-g2012"])
+@pytest.mark.parametrize("bench", sorted(RESET_FROM_START))
+def test_flop_cleared_by_reset_low_from_start(tmp_path, bench, language, specify):
+    flags = (language, *specify)
     vectors, wanted = zip(*RESET_FROM_START[bench])
     netlist = switch.read_cdl((ROOT / "cells" / "hv_dfrbp_1.cdl").read_text(), "hv_dfrbp_1")
     found = [(values[FLOP.q], values[FLOP.q_n]) for values in switch.evaluate_sequence(netlist, vectors)]

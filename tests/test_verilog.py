@@ -8,7 +8,7 @@ import liberty.parser
 from liberty.types import Attribute
 import pytest
 
-from voles import characterize, cli, liberty_view, library, spice, verilog
+from voles import agreement, characterize, cli, liberty_view, library, spice, verilog
 from voles.template import ROOT
 
 CELLS = library.read()
@@ -321,7 +321,7 @@ def test_functional_flop_model(tmp_path, flags):
     text = verilog.flop("hv_dfrbp_1", *FLOP_PINS)
     lines = text.splitlines()
     assert lines[:3] == [verilog.HEADING, "// the path delays and timing checks come with its Liberty", verilog.TIMESCALE]
-    assert "always @(posedge CLK or negedge RESET_B)" in text and "specify" not in text
+    assert "  hv_dfrbp_1_state store (state, CLK, D, RESET_B);" in lines and "specify" not in text
     source = tmp_path / "hv_dfrbp_1.v"
     source.write_text(text)
     compile_model(tmp_path, [source], *flags)
@@ -480,6 +480,106 @@ def test_flop_path_delays_in_simulation(tmp_path, flop_case):
     # CLK rises at 2 ns (Q rises, then Q_N falls) and RESET_B falls at 4 ns (Q falls, then Q_N rises)
     assert [(float(time), q, q_n) for time, q, q_n in changes[2:]] == [
         (2.4303, "1", "1"), (2.4435, "1", "0"), (4.3498, "0", "0"), (4.4215, "0", "1")], run.stdout
+
+
+# the flip-flop's state table, case by case: each case reaches its stored bit from a clear with every input
+# known, prints Q and Q_N, changes inputs one step at a time and prints them again
+
+def reach(vector, stored):
+    steps = [{"RESET_B": "0"}, {"CLK": vector["CLK"], "D": vector["D"]}]
+    if stored == "1":
+        steps = [{"RESET_B": "0"}, {"CLK": "0", "D": "1"}, {"RESET_B": "1"}, {"CLK": "1"}, {"D": vector["D"]}, {"CLK": vector["CLK"]}]
+    if vector["RESET_B"] == "1" and stored == "0":
+        steps.append({"RESET_B": "1"})
+    return steps
+
+
+def flop_cases(tmp_path, cases, source, *flags):
+    """[(Q, Q_N)] printed before and after each case's changes; cases are (vector, stored, [change, ...])."""
+    lines = ["`timescale 1ns/100fs", "module bench;", "  reg CLK, D, RESET_B;", "  wire Q, Q_N;",
+             "  hv_dfrbp_1 dut (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));", "  initial begin"]
+    printed = 0
+    for vector, stored, changes in cases:
+        for step in [*reach(vector, stored), None, *changes, None]:
+            if step is None:
+                lines.append(f'    $display("step {printed} %b %b", Q, Q_N);')
+                printed += 1
+            else:
+                lines.append("    #1 " + " ".join(f"{pin} = 1'b{level};" for pin, level in step.items()))
+                lines.append("    #1;")
+    lines += ["  end", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["vvp", "-n", str(compile_model(tmp_path, [source, bench], *flags))], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    levels = agreement.parse(run.stdout, ["Q", "Q_N"], printed, "step")
+    return [(level["Q"], level["Q_N"]) for level in levels]
+
+
+def stored_after(stored, vector, change):
+    after = {**vector, **change}
+    if after["RESET_B"] == "0":
+        return after["RESET_B"]
+    if vector["CLK"] == "0" and after["CLK"] == "1":
+        return after["D"]
+    return stored
+
+
+LEVELS = {"0": ("0", "1"), "1": ("1", "0"), "x": ("x", "x")}
+KNOWN = [({"CLK": clock, "D": data, "RESET_B": clear}, stored, {pin: "1" if level == "0" else "0"})
+         for clock in "01" for data in "01" for clear in "01" for stored in "01" if clear == "1" or stored == "0"
+         for pin, level in (("CLK", clock), ("D", data), ("RESET_B", clear))]
+
+
+def test_flop_cases_cover_every_single_change():
+    assert len(KNOWN) == 36
+    assert {stored_after(stored, vector, change) for vector, stored, change in KNOWN} == {"0", "1"}
+
+
+@pytest.mark.parametrize("committed", [False, True], ids=["functional", "committed"])
+def test_flop_model_follows_every_single_change_of_known_inputs(tmp_path, committed):
+    source = ROOT / "verilog" / "hv_dfrbp_1.v"
+    if not committed:
+        source = tmp_path / "hv_dfrbp_1.v"
+        source.write_text(verilog.flop("hv_dfrbp_1", *FLOP_PINS))
+    found = flop_cases(tmp_path, [(vector, stored, [change]) for vector, stored, change in KNOWN], source,
+                       *(("-gspecify",) if committed else ()))
+    wanted = [LEVELS[level] for vector, stored, change in KNOWN for level in (stored, stored_after(stored, vector, change))]
+    wrong = [f"{vector} holding {stored}, then {change}: {found[2 * number:2 * number + 2]}"
+             for number, (vector, stored, change) in enumerate(KNOWN) if found[2 * number:2 * number + 2] != wanted[2 * number:2 * number + 2]]
+    assert not wrong, "\n".join(wrong)
+
+
+# an unknown input makes the state unknown unless the state would be the same either way
+UNKNOWN = [
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "1", [{"RESET_B": "x"}], "x"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "0", [{"RESET_B": "x"}], "0"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "0", [{"RESET_B": "x"}, {"CLK": "1"}], "x"),
+    ({"CLK": "0", "D": "0", "RESET_B": "1"}, "0", [{"RESET_B": "x"}, {"CLK": "1"}], "0"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "0", [{"RESET_B": "x"}, {"D": "0"}, {"CLK": "1"}, {"CLK": "0"}], "0"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "0", [{"RESET_B": "x"}, {"RESET_B": "1"}], "0"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "1", [{"RESET_B": "x"}, {"RESET_B": "1"}], "x"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "0", [{"RESET_B": "x"}, {"D": "0"}], "0"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "1", [{"RESET_B": "x"}, {"D": "0"}], "x"),
+    ({"CLK": "1", "D": "1", "RESET_B": "1"}, "1", [{"RESET_B": "x"}, {"CLK": "0"}], "x"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "1", [{"RESET_B": "x"}, {"RESET_B": "0"}], "0"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "0", [{"CLK": "x"}], "x"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "1", [{"CLK": "x"}], "1"),
+    ({"CLK": "0", "D": "0", "RESET_B": "1"}, "1", [{"CLK": "x"}], "x"),
+    ({"CLK": "0", "D": "0", "RESET_B": "1"}, "0", [{"CLK": "x"}, {"CLK": "1"}], "0"),
+    ({"CLK": "1", "D": "1", "RESET_B": "1"}, "1", [{"CLK": "x"}, {"CLK": "0"}], "1"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "1", [{"D": "x"}], "1"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "1", [{"D": "x"}, {"CLK": "1"}], "x"),
+    ({"CLK": "0", "D": "1", "RESET_B": "1"}, "0", [{"CLK": "x"}, {"RESET_B": "0"}], "0"),
+]
+
+
+def test_flop_model_with_an_unknown_input(tmp_path):
+    source = tmp_path / "hv_dfrbp_1.v"
+    source.write_text(verilog.flop("hv_dfrbp_1", *FLOP_PINS))
+    found = flop_cases(tmp_path, [case[:3] for case in UNKNOWN], source)
+    wanted = [LEVELS[level] for vector, stored, changes, after in UNKNOWN for level in (stored, after)]
+    assert found == wanted
 
 
 def test_flop_pins_must_differ():

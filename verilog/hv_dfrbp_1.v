@@ -3,15 +3,33 @@
 // $setup and $hold are the greater of rise_constraint and fall_constraint at index_1 = index_2 = 0.075 ns, $recovery and $removal the rise_constraint there, and a negative entry is written as 0, since these four checks take no negative limit
 // $width is the min_pulse_width_high or min_pulse_width_low of its pin
 `timescale 1ns/100fs
+primitive hv_dfrbp_1_state (state, CLK, D, RESET_B);
+  output state;
+  reg state;
+  input CLK, D, RESET_B;
+  table
+  // CLK  D    RESET_B : state : next
+  // clear on the level
+     ?    ?    0       : ?     : 0;
+  // capture at a rising clock
+     r    0    ?       : ?     : 0;
+     r    1    1       : ?     : 1;
+     p    0    ?       : 0     : 0;
+     p    1    1       : 1     : 1;
+  // hold and release
+     n    ?    1       : ?     : -;
+     n    ?    x       : ?     : -;
+     ?    *    1       : ?     : -;
+     ?    *    x       : ?     : -;
+     ?    ?    (?1)    : ?     : -;
+     ?    ?    (?x)    : 0     : 0;
+  endtable
+endprimitive
 module hv_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
   input CLK, D, RESET_B;
   output Q, Q_N;
-  reg state;
-  always @(posedge CLK or negedge RESET_B)
-    if (!RESET_B)
-      state <= 1'b0;
-    else
-      state <= D;
+  wire state;
+  hv_dfrbp_1_state store (state, CLK, D, RESET_B);
   assign Q = state;
   assign Q_N = !state;
   specify

@@ -99,9 +99,9 @@ def delays(library, name, inputs, output):
     return found
 
 
-def module(name, ports, assignments, heading=(HEADING,), paths=None, body=(), timing=()):
+def module(name, ports, assignments, heading=(HEADING,), paths=None, body=(), timing=(), primitives=()):
     paths = paths or {}
-    lines = [*heading, TIMESCALE, f"module {name} ({', '.join(port for port, _ in ports)});"]
+    lines = [*heading, TIMESCALE, *primitives, f"module {name} ({', '.join(port for port, _ in ports)});"]
     for direction in ("input", "output"):
         names = [port for port, kind in ports if kind == direction]
         if names:
@@ -209,13 +209,40 @@ def flop(name, clock, data, clear, q, q_n, library=None):
                    "$recovery and $removal the rise_constraint there, and a negative entry is written as 0, since these four "
                    "checks take no negative limit",
                    "// $width is the min_pulse_width_high or min_pulse_width_low of its pin")
-    body = ["reg state;",
-            f"always @(posedge {clock} or negedge {clear})",
-            f"  if (!{clear})",
-            "    state <= 1'b0;",
-            "  else",
-            f"    state <= {data};"]
-    return module(name, ports, [(q, "state"), (q_n, "!state")], heading, body=body, timing=timing)
+    body = ["wire state;", f"{name}_state store (state, {clock}, {data}, {clear});"]
+    return module(name, ports, [(q, "state"), (q_n, "!state")], heading, body=body, timing=timing,
+                  primitives=state_table(name, clock, data, clear))
+
+
+# (clock, data, clear, state, next) rows of the flip-flop's state table, by group
+STATE_ROWS = (
+    ("clear on the level", [("?", "?", "0", "?", "0")]),
+    ("capture at a rising clock", [("r", "0", "?", "?", "0"), ("r", "1", "1", "?", "1"),
+                                   ("p", "0", "?", "0", "0"), ("p", "1", "1", "1", "1")]),
+    ("hold and release", [("n", "?", "1", "?", "-"), ("n", "?", "x", "?", "-"), ("?", "*", "1", "?", "-"),
+                          ("?", "*", "x", "?", "-"), ("?", "?", "(?1)", "?", "-"), ("?", "?", "(?x)", "0", "0")]),
+)
+
+
+def state_table(name, clock, data, clear):
+    """The flip-flop's state as a sequential UDP. A primitive is not a process, so it sees the level of clear from the
+    start of simulation, where an always block waiting for its edge would miss a clear that is already low. Every
+    combination that no row names, such as a rising clock with clear unknown and data 1, gives x."""
+    widths = [max(len(label), 4) for label in (clock, data, clear)]
+
+    def row(inputs, state, following, start="     "):
+        return start + " ".join(word.ljust(width) for word, width in zip(inputs, widths)) + f" : {state} : {following}"
+
+    lines = [f"primitive {name}_state (state, {clock}, {data}, {clear});",
+             "  output state;",
+             "  reg state;",
+             f"  input {clock}, {data}, {clear};",
+             "  table",
+             row((clock, data, clear), "state", "next", "  // ")]
+    for label, rows in STATE_ROWS:
+        lines.append(f"  // {label}")
+        lines += [row(inputs, state.ljust(5), following + ";") for *inputs, state, following in rows]
+    return lines + ["  endtable", "endprimitive"]
 
 
 NUMBER = r"([-+.\deE]+)"

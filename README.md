@@ -198,7 +198,10 @@ The flip-flop's Verilog model holds a path from CLK to Q and to Q_N with the ris
 arc there. Its $setup and $hold limits are the greater of the rise and fall constraint at 75 ps on
 both pins, $recovery and $removal take the rise constraint there, and a negative entry is written as 0,
 since these checks take no negative limit. $width takes the pulse widths. Under -gspecify, Icarus
-Verilog simulates the paths and warns of each timing check, which it does not support.
+Verilog simulates the paths and warns of each timing check, which it does not support. The stored bit is
+a sequential UDP, so the clear acts on the level of RESET_B, as in the cell, also where RESET_B is
+already low when simulation starts. An unknown RESET_B, D or CLK edge makes the bit x unless every
+known value in its place would give the same bit.
 
 ## Datasheets
 
