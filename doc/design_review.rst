@@ -512,3 +512,9 @@ Faults found in use
      - minor
      - A sequential UDP clears on the level.
      - tests/test_agreement.py: test_flop_cleared_by_reset_low_from_start.
+   * - U2
+     - The README called a channel's outputs exclusive, though both pulse on when both synchronised
+       requests rise at one CLK edge, and it stated no pass criterion for the CLK widths.
+     - minor
+     - The README states both.
+     - Documents only, no test.

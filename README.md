@@ -166,8 +166,10 @@ neighbouring point, and the least pulse widths of CLK high, CLK low and RESET_B 
 hold or recovery point passes when Q captures the right value with CLK to Q and to Q_N within 10% of
 their values for data settled 2.5 ns before the edge. A removal point passes when Q and Q_N stay within
 10% of their cleared rails, and the RESET_B-low width when Q clears with RESET_B to Q within 10% of its
-value for a long pulse. The flip-flop's Verilog model takes its path delays and timing checks from the
-typical Liberty, as each model's first lines state.
+value for a long pulse. A CLK high or CLK low width passes when Q captures the right value, a 1 and a 0
+alike, with CLK to Q and to Q_N, both timed from the rising edge of CLK, within 10% of their values for
+data settled 2.5 ns before the edge. The flip-flop's Verilog model takes its path delays and timing
+checks from the typical Liberty, as each model's first lines state.
 
 The Liberty writer gives a flip-flop the cell group that the kit gives sg13g2_dfrbp_1, so that Yosys's
 dfflibmap maps a register with an active-low clear to it and OpenSTA times it. Its ff group (IQ, IQN)
@@ -236,7 +238,10 @@ routed block, by the LVS of signoff's routed check, which compares every transis
 
 `make block` builds the cross-conduction interlock of a four-channel half-bridge gate driver in
 `build/block/` and times it. An output is on only while its own synchronised request is high, the other
-request of its channel is low, EN is high and FAULT_N is high.
+request of its channel is low, EN is high and FAULT_N is high. This holds once the outputs settle after
+a CLK edge. HS_ON and LS_ON are combinational, so where both synchronised requests of a channel rise at
+the same CLK edge, both outputs pulse on together before the permit falls, and a driver that takes them
+as gate commands needs dead time of its own.
 
 | port | direction | function |
 |---|---|---|
