@@ -519,7 +519,7 @@ def flop_cases(tmp_path, cases, source, *flags):
 def stored_after(stored, vector, change):
     after = {**vector, **change}
     if after["RESET_B"] == "0":
-        return after["RESET_B"]
+        return "0"
     if vector["CLK"] == "0" and after["CLK"] == "1":
         return after["D"]
     return stored
