@@ -1,7 +1,6 @@
 """The switch-level evaluator, the expression and the Icarus model agree on every cell."""
 
 import re
-import subprocess
 
 import pytest
 
@@ -123,10 +122,8 @@ def test_flop_cleared_by_reset_low_from_start(tmp_path, bench, language, specify
 
     source = ROOT / "tests" / "cases" / "verilog" / f"reset_low_from_start_{bench}.v"
     models = [ROOT / "verilog" / f"{name}.v" for name in ("hv_dfrbp_1", "hv_tie_1", "hv_inv_1")]
-    subprocess.run(["iverilog", *flags, "-s", agreement.BENCH, "-o", str(tmp_path / "bench.vvp"), str(source), *map(str, models)],
-                   check=True, capture_output=True, text=True, timeout=60)
-    printed = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], check=True, capture_output=True, text=True, timeout=60)
-    simulated = [(levels[FLOP.q], levels[FLOP.q_n]) for levels in agreement.parse(printed.stdout, [FLOP.q, FLOP.q_n], len(vectors), "step")]
+    printed = agreement.run_bench([source, *models], [FLOP.q, FLOP.q_n], len(vectors), tmp_path, "step", flags)
+    simulated = [(levels[FLOP.q], levels[FLOP.q_n]) for levels in printed]
 
     assert found == list(wanted), f"switch {found}"
     assert simulated == list(wanted), f"icarus {simulated} with {' '.join(flags)}"
@@ -172,3 +169,16 @@ def test_missing_sequence_fails(tmp_path):
 def test_garbled_step_lines_fail(printed):
     with pytest.raises(agreement.SimulationError):
         agreement.parse(printed, ["Q", "Q_N"], 2, "step")
+
+
+def test_bench_with_a_missing_source_fails(tmp_path):
+    source = ROOT / "tests" / "cases" / "verilog" / "reset_low_from_start_tie.v"
+    with pytest.raises(agreement.SimulationError, match="iverilog .* exited with"):
+        agreement.run_bench([source, ROOT / "verilog" / "hv_dfrbp_1.v"], [FLOP.q, FLOP.q_n], 2, tmp_path, "step")
+
+
+def test_bench_that_prints_too_few_steps_fails(tmp_path):
+    source = ROOT / "tests" / "cases" / "verilog" / "reset_low_from_start_tie.v"
+    models = [ROOT / "verilog" / f"{name}.v" for name in ("hv_dfrbp_1", "hv_tie_1")]
+    with pytest.raises(agreement.SimulationError, match="expected 3 printed steps but found 2"):
+        agreement.run_bench([source, *models], [FLOP.q, FLOP.q_n], 3, tmp_path, "step")

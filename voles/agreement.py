@@ -65,17 +65,22 @@ def parse(printed, outputs, count, label="row"):
     return found
 
 
-def simulate(source, cell, inputs, outputs, rows, folder, label="row"):
-    """Icarus's output levels ('0', '1', 'x' or 'z') of the module cell in source, for each row."""
+def run_bench(sources, outputs, count, folder, label="row", flags=()):
+    """[{output: level}] of the `LABEL INDEX OUTPUT...` lines that the module BENCH of sources prints."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
 
+    _run(["iverilog", *flags, "-s", BENCH, "-o", "bench.vvp", *(str(Path(source).resolve()) for source in sources)], folder)
+    printed = _run(["vvp", "-n", "bench.vvp"], folder)
+    return parse(printed, list(outputs), count, label)
+
+
+def simulate(source, cell, inputs, outputs, rows, folder, label="row"):
+    """Icarus's output levels ('0', '1', 'x' or 'z') of the module cell in source, for each row."""
     folder = Path(folder)
     (folder / "tb.v").write_text(bench(cell, list(inputs), list(outputs), rows, label))
-    _run(["iverilog", "-s", BENCH, "-o", "bench.vvp", "tb.v", str(Path(source).resolve())], folder)
-    printed = _run(["vvp", "-n", "bench.vvp"], folder)
-    return parse(printed, list(outputs), len(rows), label)
+    return run_bench([folder / "tb.v", source], outputs, len(rows), folder, label)
 
 
 def simulate_sequence(source, cell, sequence, outputs, folder):
